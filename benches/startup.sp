@@ -1,0 +1,147 @@
+wetbridge start-up from EN and from a supply ramp
+* ==============================================================================
+* startup.sp: reference start-up and READY after power-up
+* ==============================================================================
+
+.include $ROOT/spice/wb_channel.spice
+.include $ROOT/spice/wetbridge.spice
+.include $ROOT/build/sequencer/wb_sequencer.spice
+.include $ROOT/benches/wb_fixture.spice
+
+.param vd    = 5m
+.param ten   = 2u
+.param tramp = 2u
+.param tstop = 70u
+.csparam ten   = {ten}
+.csparam tramp = {tramp}
+.csparam tstop = {tstop}
+.csparam vdd   = {vdd}
+.csparam dvdd  = {dvdd}
+
+* ------------------------------------------------------------------------------
+* Reference from EN, on a steady supply
+* ------------------------------------------------------------------------------
+
+vsteady  steady   0 {vdd}
+vbias_en bias_en  0 {vdd}
+ven      enx      0 pwl(0 0 {ten} 0 {ten+5n} {dvdd})
+ren      enx en_a 1k
+xbias_en bias_en 0 en_a nbias_a pcas_a pdn_a biasok_a wb_bias
+xload_a1 steady 0 mid_a mid_a mid_a out_a1 out_a1 nbias_a pcas_a pdn_a en_a wb_mdoa
+xload_a2 steady 0 mid_a mid_a mid_a out_a2 out_a2 nbias_a pcas_a pdn_a en_a wb_mdoa
+vmid_a   mid_a 0 0.9
+
+* ------------------------------------------------------------------------------
+* Supply ramp of 10 us with EN tied high
+* ------------------------------------------------------------------------------
+
+vramp    ramp     0 pwl(0 0 {tramp} 0 {tramp+10u} {vdd})
+vdramp   dramp    0 pwl(0 0 {tramp} 0 {tramp+10u} {dvdd})
+vbias_rp bias_rp  0 pwl(0 0 {tramp} 0 {tramp+10u} {vdd})
+ren_b    dramp en_b 1k
+xbias_rp bias_rp 0 en_b nbias_b pcas_b pdn_b biasok_b wb_bias
+xload_b1 ramp 0 mid_b mid_b mid_b out_b1 out_b1 nbias_b pcas_b pdn_b en_b wb_mdoa
+xload_b2 ramp 0 mid_b mid_b mid_b out_b2 out_b2 nbias_b pcas_b pdn_b en_b wb_mdoa
+vmid_b   mid_b 0 0.9
+
+* ------------------------------------------------------------------------------
+* Whole IP on the same ramp, gain 100, +5 mV
+* ------------------------------------------------------------------------------
+
+vref   vcmsrc 0 0.9
+rvcm   vcmsrc vcm 50
+vmid   mid    0 0.9
+vexc   exc    0 pwl(0 0 {tramp} 0 {tramp+10u} 1.8)
+xbridge exc 0 inp inn wb_bridge d={vd/1.8}
+rgain  dramp gain 1k
+vclk   clkx   0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+rclk   clkx   clk 100
+xdut ramp dramp 0 inp inn vcm out en_b gain clk ready wetbridge
+xload out mid wb_load
+
+.control
+set num_threads=1
+save i(vbias_en) i(vbias_rp) v(ramp) v(out) v(vcm) v(ready)
+tran 10n $&tstop 0 20n
+
+let tfinal = tstop - 4u
+let half = dvdd/2
+
+* reference current within 5 % of final, from EN
+let final = 1
+meas tran final avg i(vbias_en) from=$&tfinal to=$&tstop
+if final > 0
+  echo "error: reference current from EN not measured"
+  quit 1
+end
+let tup = -1
+let tdn = -1
+let hi = final*0.95
+let lo = final*1.05
+meas tran tup when i(vbias_en)=$&hi cross=last
+meas tran tdn when i(vbias_en)=$&lo cross=last
+if tup < 0 & tdn < 0
+  echo "error: reference current from EN never crossed its band"
+  quit 1
+end
+let tlast = tup
+if tdn > tup
+  let tlast = tdn
+end
+let enable_us = (tlast - ten)*1e6
+
+* reference current within 5 % of final, from 90 % of the ramp
+let final = 1
+meas tran final avg i(vbias_rp) from=$&tfinal to=$&tstop
+if final > 0
+  echo "error: reference current after the ramp not measured"
+  quit 1
+end
+let t90 = -1
+let level = 0.9*vdd
+meas tran t90 when v(ramp)=$&level rise=1
+let tup = -1
+let tdn = -1
+let hi = final*0.95
+let lo = final*1.05
+meas tran tup when i(vbias_rp)=$&hi cross=last
+meas tran tdn when i(vbias_rp)=$&lo cross=last
+if t90 < 0 | (tup < 0 & tdn < 0)
+  echo "error: reference current after the ramp never crossed its band"
+  quit 1
+end
+let tlast = tup
+if tdn > tup
+  let tlast = tdn
+end
+let ramp_us = (tlast - t90)*1e6
+
+* READY after the ramp against the settling of OUT
+let out_final = -1
+let vcm_final = -1
+meas tran out_final avg v(out) from=$&tfinal to=$&tstop
+meas tran vcm_final avg v(vcm) from=$&tfinal to=$&tstop
+let band = 0.001*abs(out_final - vcm_final)
+let hi = out_final + band
+let lo = out_final - band
+let tup = -1
+let tdn = -1
+let tready = -1
+meas tran tup when v(out)=$&hi cross=last
+meas tran tdn when v(out)=$&lo cross=last
+meas tran tready when v(ready)=$&half rise=1
+if tready < 0 | (tup < 0 & tdn < 0)
+  echo "error: READY or OUT settling after the ramp not measured"
+  quit 1
+end
+let tsettle = tup
+if tdn > tup
+  let tsettle = tdn
+end
+let margin = (tready - tsettle)*1e6
+
+echo "enable_us = $&enable_us"
+echo "ramp_us = $&ramp_us"
+echo "ready_margin_us = $&margin"
+.endc
+.end

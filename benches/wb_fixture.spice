@@ -1,0 +1,39 @@
+* ==============================================================================
+* wb_fixture.spice: bridge, pin load and stimulus shared by benches
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Strain-gauge bridge
+* ------------------------------------------------------------------------------
+
+* four 1 kOhm arms; vd = (TOP - BOT) * d
+.subckt wb_bridge TOP BOT INP INN d=0
+rtop_p TOP INP {1k*(1-d)}
+rbot_p INP BOT {1k*(1+d)}
+rtop_n TOP INN {1k*(1+d)}
+rbot_n INN BOT {1k*(1-d)}
+.ends wb_bridge
+
+* ------------------------------------------------------------------------------
+* Pin load
+* ------------------------------------------------------------------------------
+
+.subckt wb_load OUT MID
+cload OUT MID 5p
+rload OUT MID 100k
+.ends wb_load
+
+* ------------------------------------------------------------------------------
+* Static controls, pin released
+* ------------------------------------------------------------------------------
+
+* stands in for the sequencer in benches without it; g100 selects the range
+.subckt wb_controls DVDD VSS EN PULL PULL_N CONNECT CONNECT_N G100 G100_N g100=0
+ren        DVDD EN 1k
+rpull      PULL VSS 1k
+rpull_n    DVDD PULL_N 1k
+rconnect   DVDD CONNECT 1k
+rconnect_n CONNECT_N VSS 1k
+vg100      G100   VSS {g100*dvdd}
+vg100_n    G100_N VSS {(1-g100)*dvdd}
+.ends wb_controls
