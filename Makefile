@@ -4,8 +4,36 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/wetbridge.toml
+
+export PDK_ROOT
 
 .DELETE_ON_ERROR:
+
+# ------------------------------------------------------------------------------
+# Main job and CI
+# ------------------------------------------------------------------------------
+
+.PHONY: all wakeup test signoff pending
+
+all: wakeup
+
+# whole IP waking up at gain 100, +5 mV, typical corner
+wakeup: sequencer
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
+
+# the pending list is printed whatever the verdict
+test: test-sequencer sequencer
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+signoff: sequencer
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
 # Sequencer

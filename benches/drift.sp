@@ -39,19 +39,22 @@ let gain = 0
 let cold = 0
 let hot = 0
 
-* offset at each temperature, with the gain of that temperature
+* offset at each temperature, with the gain of that temperature; reset
+* restores the corner temperature, so it is set again after each one
 foreach celsius -20 85
-  option temp = $celsius
   alterparam vd = 5m
   reset
+  option temp = $celsius
   op
   let outp = v(out)
   alterparam vd = -5m
   reset
+  option temp = $celsius
   op
   let outn = v(out)
   alterparam vd = 0
   reset
+  option temp = $celsius
   op
   let gain = (outp - outn)/10m
   if $celsius < 0

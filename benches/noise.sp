@@ -32,11 +32,10 @@ xload out mid wb_load
 set num_threads=1
 
 * the bridge arms are part of the input noise
-noise v(out) vdiff dec 10 100 10k
+noise v(out) vdiff lin 1 1k 1k
 setplot noise1
-let density = -1
-meas noise density find inoise_spectrum at=1k
-if density < 0
+let density = inoise_spectrum
+if density <= 0
   echo "error: input noise at 1 kHz not measured"
   quit 1
 end

@@ -1,4 +1,4 @@
-wetbridge READY against OUT settling, both ranges, signs and range changes
+wetbridge READY against OUT settling: negative input, range changes, supply ramp
 * ==============================================================================
 * ready.sp: READY never rises before OUT is within 0.1 %
 * ==============================================================================
@@ -8,20 +8,25 @@ wetbridge READY against OUT settling, both ranges, signs and range changes
 .include $ROOT/build/sequencer/wb_sequencer.spice
 .include $ROOT/benches/wb_fixture.spice
 
-* case settings, changed between runs
+* case settings, changed between runs; pair 0 runs a negative input in
+* each range, pair 1 a range change each way, pair 2 a supply ramp with EN high
 .param vd      = 5m
 .param gstart  = 1
 .param gend    = 1
 .param tchange = 0
 .param ten     = 2u
+.param ramped  = 0
+.param pair    = 0
 .csparam dvdd  = {dvdd}
+.csparam pair  = {pair}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 
-vavdd  avdd   0 {vdd}
-vdvdd  dvdd   0 {dvdd}
+* steady, or a 10 us ramp from zero at ten
+vavdd  avdd   0 pwl(0 {vdd*(1-ramped)}  {ten} {vdd*(1-ramped)}  {ten+10u} {vdd})
+vdvdd  dvdd   0 pwl(0 {dvdd*(1-ramped)} {ten} {dvdd*(1-ramped)} {ten+10u} {dvdd})
 vref   vcmsrc 0 0.9
 rvcm   vcmsrc vcm 50
 vmid   mid    0 0.9
@@ -30,14 +35,14 @@ vmid   mid    0 0.9
 * Bridge, excited together with EN
 * ------------------------------------------------------------------------------
 
-vexc exc 0 pwl(0 0 {ten} 0 {ten+5n} 1.8)
+vexc exc 0 pwl(0 0 {ten} 0 {ten+5n+ramped*10u} 1.8)
 xbridge exc 0 inp inn wb_bridge d={vd/1.8}
 
 * ------------------------------------------------------------------------------
-* Logic inputs; GAIN moves from gstart to gend at tchange
+* Logic inputs; EN follows the ramp, GAIN moves from gstart to gend at tchange
 * ------------------------------------------------------------------------------
 
-ven   enx   0 pwl(0 0 {ten} 0 {ten+5n} {dvdd})
+ven   enx   0 pwl(0 0 {ten} 0 {ten+5n+ramped*10u} {dvdd})
 ren   enx   en 1k
 vgain gainx 0 pwl(0 {gstart*dvdd} {tchange+ten} {gstart*dvdd} {tchange+ten+5n} {gend*dvdd})
 rgain gainx gain 1k
@@ -61,7 +66,15 @@ let worst = 1e3
 let unsettled = 0
 let margin = 0
 
-foreach case g100_pos g100_neg g10_pos g10_neg g10_to_g100 g100_to_g10
+set cases = ( g100_neg g10_neg )
+if pair = 1
+  set cases = ( g10_to_g100 g100_to_g10 )
+end
+if pair = 2
+  set cases = ( ramp )
+end
+
+foreach case $cases
 
   * settings of the case
   set signed = 5m
@@ -69,13 +82,13 @@ foreach case g100_pos g100_neg g10_pos g10_neg g10_to_g100 g100_to_g10
   set end = 1
   set change = 0
   set stop = 60u
+  set ramp = 0
+  if $case eq ramp
+    set ramp = 1
+    set stop = 70u
+  end
   if $case eq g100_neg
     set signed = -5m
-  end
-  if $case eq g10_pos
-    set start = 0
-    set end = 0
-    set stop = 40u
   end
   if $case eq g10_neg
     set signed = -5m
@@ -97,6 +110,7 @@ foreach case g100_pos g100_neg g10_pos g10_neg g10_to_g100 g100_to_g10
   alterparam gstart = $start
   alterparam gend = $end
   alterparam tchange = $change
+  alterparam ramped = $ramp
   reset
   tran 10n $stop 0 20n
 

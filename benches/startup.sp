@@ -1,17 +1,11 @@
-wetbridge start-up from EN and from a supply ramp
+wetbridge reference start-up from EN and from a supply ramp
 * ==============================================================================
-* startup.sp: reference start-up and READY after power-up
+* startup.sp: reference current after EN and after a supply ramp
 * ==============================================================================
 
-.include $ROOT/spice/wb_channel.spice
-.include $ROOT/spice/wetbridge.spice
-.include $ROOT/build/sequencer/wb_sequencer.spice
-.include $ROOT/benches/wb_fixture.spice
-
-.param vd    = 5m
 .param ten   = 2u
 .param tramp = 2u
-.param tstop = 70u
+.param tstop = 30u
 .csparam ten   = {ten}
 .csparam tramp = {tramp}
 .csparam tstop = {tstop}
@@ -44,28 +38,12 @@ xload_b1 ramp 0 mid_b mid_b mid_b out_b1 out_b1 nbias_b pcas_b pdn_b en_b wb_mdo
 xload_b2 ramp 0 mid_b mid_b mid_b out_b2 out_b2 nbias_b pcas_b pdn_b en_b wb_mdoa
 vmid_b   mid_b 0 0.9
 
-* ------------------------------------------------------------------------------
-* Whole IP on the same ramp, gain 100, +5 mV
-* ------------------------------------------------------------------------------
-
-vref   vcmsrc 0 0.9
-rvcm   vcmsrc vcm 50
-vmid   mid    0 0.9
-vexc   exc    0 pwl(0 0 {tramp} 0 {tramp+10u} 1.8)
-xbridge exc 0 inp inn wb_bridge d={vd/1.8}
-rgain  dramp gain 1k
-vclk   clkx   0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
-rclk   clkx   clk 100
-xdut ramp dramp 0 inp inn vcm out en_b gain clk ready wetbridge
-xload out mid wb_load
-
 .control
 set num_threads=1
-save i(vbias_en) i(vbias_rp) v(ramp) v(out) v(vcm) v(ready)
+save i(vbias_en) i(vbias_rp) v(ramp)
 tran 10n $&tstop 0 20n
 
 let tfinal = tstop - 4u
-let half = dvdd/2
 
 * reference current within 5 % of final, from EN
 let final = 1
@@ -116,32 +94,13 @@ if tdn > tup
 end
 let ramp_us = (tlast - t90)*1e6
 
-* READY after the ramp against the settling of OUT
-let out_final = -1
-let vcm_final = -1
-meas tran out_final avg v(out) from=$&tfinal to=$&tstop
-meas tran vcm_final avg v(vcm) from=$&tfinal to=$&tstop
-let band = 0.001*abs(out_final - vcm_final)
-let hi = out_final + band
-let lo = out_final - band
-let tup = -1
-let tdn = -1
-let tready = -1
-meas tran tup when v(out)=$&hi cross=last
-meas tran tdn when v(out)=$&lo cross=last
-meas tran tready when v(ready)=$&half rise=1
-if tready < 0 | (tup < 0 & tdn < 0)
-  echo "error: READY or OUT settling after the ramp not measured"
-  quit 1
+* a current already in its band at 90 % of the ramp has no wait
+if ramp_us < 0
+  echo "reference current within 5 % $&ramp_us us before AVDD reached 90 %"
+  let ramp_us = 0
 end
-let tsettle = tup
-if tdn > tup
-  let tsettle = tdn
-end
-let margin = (tready - tsettle)*1e6
 
 echo "enable_us = $&enable_us"
 echo "ramp_us = $&ramp_us"
-echo "ready_margin_us = $&margin"
 .endc
 .end

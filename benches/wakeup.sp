@@ -106,8 +106,11 @@ end
 let ideal = gain*vd
 let readyerr = 100*(outready - vcmready - ideal)/ideal
 
+let margin = (tready - tlast)*1e6
+
 echo "READY rises $&tready s after start, OUT settles $&tlast s"
 echo "settle_us = $&settle"
 echo "ready_error_pct = $&readyerr"
+echo "ready_margin_us = $&margin"
 .endc
 .end

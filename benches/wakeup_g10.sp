@@ -55,7 +55,7 @@ xload out mid wb_load
 
 .control
 set num_threads=1
-save v(out) v(vcm)
+save v(out) v(ready) v(vcm)
 tran 10n $&tstop 0 20n
 let tfinal = tstop - 4u
 let half = dvdd/2
@@ -88,7 +88,29 @@ if tdn > tup
 end
 let settle = (tlast - ten)*1e6
 
-echo "OUT settles $&tlast s after start"
+* OUT when READY rises
+let tready = -1
+meas tran tready when v(ready)=$&half rise=1
+if tready < 0
+  echo "error: READY never rose"
+  quit 1
+end
+let outready = -1
+let vcmready = -1
+meas tran outready find v(out) at=$&tready
+meas tran vcmready find v(vcm) at=$&tready
+if outready < 0 | vcmready < 0
+  echo "error: OUT at READY not measured"
+  quit 1
+end
+let ideal = gain*vd
+let readyerr = 100*(outready - vcmready - ideal)/ideal
+
+let margin = (tready - tlast)*1e6
+
+echo "READY rises $&tready s after start, OUT settles $&tlast s"
 echo "settle_us = $&settle"
+echo "ready_error_pct = $&readyerr"
+echo "ready_margin_us = $&margin"
 .endc
 .end
