@@ -66,14 +66,16 @@ let worst = 1e3
 let unsettled = 0
 let margin = 0
 
-set cases = ( g100_neg g10_neg )
+set cases = ( 1 2 )
 if pair = 1
-  set cases = ( g10_to_g100 g100_to_g10 )
+  set cases = ( 3 4 )
 end
 if pair = 2
-  set cases = ( ramp )
+  set cases = ( 5 )
 end
 
+* cases: 1 -5 mV at gain 100, 2 -5 mV at gain 10, 3 gain 10 to 100,
+* 4 gain 100 to 10, 5 supply ramp at gain 100 and +5 mV
 foreach case $cases
 
   * settings of the case
@@ -83,25 +85,25 @@ foreach case $cases
   set change = 0
   set stop = 60u
   set ramp = 0
-  if $case eq ramp
+  if $case = 5
     set ramp = 1
     set stop = 70u
   end
-  if $case eq g100_neg
+  if $case = 1
     set signed = -5m
   end
-  if $case eq g10_neg
+  if $case = 2
     set signed = -5m
     set start = 0
     set end = 0
     set stop = 40u
   end
-  if $case eq g10_to_g100
+  if $case = 3
     set start = 0
     set change = 30u
     set stop = 90u
   end
-  if $case eq g100_to_g10
+  if $case = 4
     set end = 0
     set change = 45u
     set stop = 85u
@@ -145,7 +147,7 @@ foreach case $cases
     let tsettle = tdn
   end
   let margin = (tready - tsettle)*1e6
-  echo "margin_$case = $&margin"
+  echo "margin_case$case = $&margin"
   if margin < worst
     let worst = margin
   end

@@ -25,10 +25,24 @@ combined models, or from ``signoff sim`` on the named bench.
   about 6 kOhm and Cc of four 27 um by 27 um MIM capacitors (61 deg at ff).
 - A driver widened to w=400 lost phase margin through the added capacitance on
   the first-stage output. Reverted to w=240.
-- With its real load (string and pin, about 33 kOhm) XA gives only about
-  70 dB, so the channel gain error at gain 100 is about 50/A: -1.61 % at tt,
-  -1.94 % at ss and -1.39 % at ff (``gain`` bench), and the swing rows miss
-  because the incremental gain sits just above 98 at mid-scale. See section 2.
+- With its real load (string and pin, about 33 kOhm) XA gave only about
+  70 dB, so the channel gain error at gain 100 was about 50/A: -1.61 % at tt,
+  -1.94 % at ss and -1.39 % at ff (``gain`` bench), and the swing rows missed
+  because the incremental gain sat just above 98 at mid-scale. The first stage
+  stays near 44 dB (gm/gds about 330 at 0.45 V of VDS for every input length
+  from 4 to 16 um), and the PMOS driver's gm/Id stops near 16 to 17 for every
+  size tried, so the gain was taken in the second stage with more current: a
+  w=1000 l=1 driver at about 125 uA with an l=4 sink. The loaded gain is now
+  78.7, 77.5 and 79.7 dB at tt, ss and ff, and the cell draws about 169 uA at
+  tt.
+- Swing at ff and 1.71 V first reached only 1.5455 V with a w=720 driver and a
+  w=200 header, because the hot driver runs in weak inversion with about
+  0.15 V across it. A w=1000 driver and a w=400 header give 1.571 V.
+- A single l=8 tail of the stack's area conducts about 1.5 times the stack of
+  four l=2 units and follows NBIAS less closely, so each tail is four w=72 l=2
+  devices in series (576 um2), which conducts about 21 uA at tt. The first cut
+  built the same stack from 72 small units, which made the whole-IP transients
+  slow.
 
 1.2 Reference
 -------------
@@ -96,4 +110,10 @@ combined models, or from ``signoff sim`` on the named bench.
 2 Recorded attempts at missed rows
 ==================================
 
-No row has yet had an attempt recorded against it.
+Each attempt at a missed row is listed with the run that measured it.
+
+- ``swing_high`` and ``swing_low``. Attempt 1, first-cut op-amp with a 40 uA
+  output stage: ``signoff sim signoff/wetbridge.toml swing --corner tt`` gave
+  1.540 V and 0.610 V at 1.71 V. Attempt 2, the 125 uA output stage: the same
+  bench gave 1.586 V and 0.185 V at tt, 1.595 V and 0.160 V at ss, and
+  1.571 V and 0.219 V at ff, all met.
