@@ -64,9 +64,10 @@ The findings and their cover are listed in the following table.
      - serious
      - BIASOK from the reference; the sequencer is reset while EN or BIASOK is
        low.
-     - ``startup`` bench (supply ramp with EN high, ``ready_margin_us``); the
-       reset test in Icarus is not built yet and is listed in
-       ``signoff/pending``.
+     - ``startup_ramp`` row (reference after a supply ramp with EN high);
+       ``ready`` bench, pair 2, with the whole IP on that ramp and the row
+       ``ready_settled``; the reset test in Icarus is not built yet and is
+       listed in ``signoff/pending``.
    * - R6
      - The models configuration runs no DRC, LVS or extraction, so drawn
        op-amps and the extracted rows go unchecked.
@@ -79,8 +80,9 @@ The findings and their cover are listed in the following table.
        1.4 % gain sigma, and tail mismatch adds about 0.5 %.
      - serious
      - String units of w = 5.73 um; large matched tails.
-     - Not built yet: a gain run over the mismatch samples, listed in
-       ``signoff/pending``.
+     - Stretch rows ``gain_mismatch_g10`` and ``gain_mismatch_g100``: the gain
+       bench over 30 mismatch samples at three corners, printed and gating
+       nothing, since the locked gain rows carry no mismatch.
    * - R8
      - The plan needed a held 0.9 V source of 100 Ohm or less that no bench or
        budget supplied.
@@ -123,6 +125,8 @@ The findings and their cover are listed in the following table.
        held by nothing.
      - serious
      - READY is judged against the settling of OUT in every case.
-     - ``ready`` bench and the project row ``ready_settled``: six cases
-       (both ranges, both signs, a range change each way), each READY rise
-       after OUT is within 0.1 %.
+     - Project rows ``ready_settled_g100`` and ``ready_settled_g10`` on the
+       wake-up benches (+5 mV), and ``ready_settled`` on the ``ready`` bench
+       (-5 mV in each range, a range change each way, a supply ramp), each
+       holding the time from OUT entering its 0.1 % band to READY at zero or
+       more.

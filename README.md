@@ -21,7 +21,41 @@ With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd + E_A - E_B) / bet
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists of the blocks (with junction areas and estimated wire capacitance) and the kit's transistor netlist of the synthesised sequencer. None comes from an extracted layout or from the model, which are not built yet. Each figure was made by `signoff sim signoff/wetbridge.toml BENCH --corner C` on the bench named in the figure column, with `--samples 30` for mismatch rows and `--at vdd=1.71` for the swing rows, on the sources of this commit. The worst corner is the worse of ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) against the limit. The same rows are judged by `signoff run` in CI.
+
+| Row | Figure | Limit | tt | Worst corner | Note |
+|-----|--------|-------|----|--------------|------|
+| function_typ | wakeup.ready_error_pct | -2 to 2 % | -0.65 | - | tt only |
+| function | wakeup.ready_error_pct | -2 to 2 % | -0.65 | -0.73 (ss) |  |
+| gain_error_g10 | gain.error_g10_pct | -1 to 1 % | -0.013 | -0.140 (ss) | extracted row, judged on the schematic |
+| gain_error_g100 | gain.error_g100_pct | -2 to 2 % | -0.518 | -0.593 (ss) | extracted row, judged on the schematic |
+| offset | offset.input_offset_mv | -1.5 to 1.5 mV | 0.586 (sigma 0.288) | 0.594 (ss) | worst of 30 samples |
+| swing_high | swing.out_high_v | 1.55 V or more | 1.586 | 1.571 (ff) | at 1.71 V |
+| swing_low | swing.out_low_v | 0.25 V or less | 0.185 | 0.219 (ff) | at 1.71 V |
+| cmrr | cmrr.cmrr_db | 66 dB or more | 92.8 | 91.9 (ss) | worst of 30 samples |
+| wakeup | wakeup.settle_us | 40 us or less | 21.15 | 21.62 (ss) | extracted row, judged on the schematic |
+| noise | noise.input_nv_per_rthz | 80 nV/rtHz or less | 56.6 | 60.1 (ff) | from .noise |
+| supply_active | supply.active_ua | 450 uA or less | 377.4 | - | tt only |
+| supply_off | supply.off_na | 200 nA or less | - | 5.77 (ff) | ff only |
+| sequencer_leakage | supply.sequencer_leak_na | reported | 0.70 | 6.11 (ff) | stretch, clock stopped |
+| stability_outer | stability.pm_outer_deg | 45 deg or more | 73.1 | 70.9 (ff) |  |
+| stability_inner | stability.pm_inner_deg | 45 deg or more | 74.0 | 68.8 (ff) |  |
+| startup_enable | startup.enable_us | 10 us or less | 1.44 | 1.64 (ss) |  |
+| startup_ramp | startup.ramp_us | 10 us or less | 0 | 0.79 (ss) | 0 where the current is in its band before AVDD reaches 90 % |
+| model_wakeup | model.wakeup_error_pct | -15 to 15 % | not built | not built | pending |
+| model_average_current | model.average_current_ua | reported | not built | not built | stretch, pending |
+| sequencer_bench | sequencer.failures | 0 | not built | - | pending |
+| sequencer_reset | sequencer.reset_unknowns | 0 | not built | - | pending |
+| flow_setup | flow.setup_slack_ns | 0 ns or more | not built | - | pending |
+| flow_hold | flow.hold_slack_ns | 0 ns or more | not built | - | pending |
+| flow_drc | flow.drc_violations | 0 | not built | - | pending |
+| drift | drift.offset_drift_uv_per_c | -5 to 5 uV/C | 0.067 | 0.083 (ss) | stretch, worst of 30 samples |
+| wakeup_g10 | wakeup_g10.settle_us | 20 us or less | 4.95 | 5.03 (ss) | stretch |
+| ready_settled | ready.worst_margin_us | 0 us or more | 1.55 | 1.47 (ss) | project row, five whole-IP cases |
+| ready_settled_g100 | wakeup.ready_margin_us | 0 us or more | 3.36 | 2.88 (ss) | project row |
+| ready_settled_g10 | wakeup_g10.ready_margin_us | 0 us or more | 1.55 | 1.47 (ss) | project row |
+| gain_mismatch_g10 | gain.error_g10_pct | -1 to 1 % | -0.401 | -0.593 (ss) | project stretch row, worst of 30 samples |
+| gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | -1.373 | -1.514 (ss) | project stretch row, worst of 30 samples |
 
 ## 3 Pins
 
