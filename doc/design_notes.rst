@@ -117,3 +117,19 @@ Each attempt at a missed row is listed with the run that measured it.
   1.540 V and 0.610 V at 1.71 V. Attempt 2, the 125 uA output stage: the same
   bench gave 1.586 V and 0.185 V at tt, 1.595 V and 0.160 V at ss, and
   1.571 V and 0.219 V at ff, all met.
+
+3 Departures from the plan
+==========================
+
+- wb_mdoa has an eleventh port, PDN_N, for the pull-up of the driver gate,
+  because a PMOS pull-up needs a gate that is low while powered down and the
+  analog blocks hold no inverter but the one in wb_bias. wb_channel ties PDN_N
+  to EN.
+- The output stage of each op-amp runs at about 125 uA instead of 40 uA, so the
+  loaded gain of XA keeps the gain error at gain 100 near -0.5 %. The whole IP
+  draws 377.4 uA at tt against 205 uA budgeted (``supply`` bench at tt), with
+  the limit at 450 uA.
+- The counts are still the first values of the plan (2, 3, 5 and 16, 17, 23
+  cycles). READY rises 1.47 us after OUT is inside its band at gain 10 at ss
+  (``wakeup_g10`` and ``ready`` benches), the smallest margin of all cases, so
+  the counts are to be set again from the extracted netlist.

@@ -98,7 +98,7 @@ The two commands are listed in the following table. Both build what they need fr
 | drift      | offset at -20 and 85 C, 30 samples | offset_drift_uv_per_c |
 | stability  | loop gain by Tian's method, outer loop in both ranges held and released, XB alone as a follower | pm_outer_deg, pm_inner_deg |
 | wakeup     | whole IP with the sequencer's transistors, gain 100, +5 mV | settle_us, ready_error_pct, ready_margin_us |
-| wakeup_g10 | the same at gain 10 | settle_us, ready_margin_us |
+| wakeup_g10 | the same at gain 10 | settle_us, ready_error_pct, ready_margin_us |
 | supply     | whole IP active, then powered down with the clock running and stopped | active_ua, off_na, sequencer_leak_na, sequencer_clocked_na, vcm_active_ua, vcm_off_na |
 | startup    | two references loaded by two op-amps each, one from EN and one from a 10 us supply ramp with EN high | enable_us, ramp_us |
 | ready      | whole IP: -5 mV in each range, a range change each way, a supply ramp with EN high | worst_margin_us, unsettled_cases |
