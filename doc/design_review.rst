@@ -81,7 +81,7 @@ The findings and their cover are listed in the following table.
      - serious
      - String units of w = 5.73 um; large matched tails.
      - Stretch rows ``gain_mismatch_g10`` and ``gain_mismatch_g100``: the gain
-       bench over 30 mismatch samples at three corners, printed and gating
+       bench over 30 mismatch samples, at tt in CI, printed and gating
        nothing, since the locked gain rows carry no mismatch.
    * - R8
      - The plan needed a held 0.9 V source of 100 Ohm or less that no bench or

@@ -21,7 +21,7 @@ With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd + E_A - E_B) / bet
 
 ## 2 Results
 
-Every figure below comes from the schematic netlists of the blocks (with junction areas and estimated wire capacitance) and the kit's transistor netlist of the synthesised sequencer. None comes from an extracted layout or from the model, which are not built yet. Each figure was made by `signoff sim signoff/wetbridge.toml BENCH --corner C` on the bench named in the figure column, with `--samples 30` for mismatch rows and `--at vdd=1.71` for the swing rows, on the sources of this commit. The worst corner is the worse of ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) against the limit. The same rows are judged by `signoff run` in CI.
+Every figure below comes from the schematic netlists of the blocks (with junction areas and estimated wire capacitance) and the kit's transistor netlist of the synthesised sequencer. None comes from an extracted layout or from the model, which are not built yet. Each figure was made by `signoff sim signoff/wetbridge.toml BENCH --corner C` on the bench named in the figure column, with `--samples 30` for mismatch rows and `--at vdd=1.71` for the swing rows, on the sources of this commit. The worst corner is the worse of ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) against the limit. The same rows are judged by `signoff run` in CI, where the mismatch rows without a corner list (drift and the two gain-mismatch rows) run at tt alone, so their ss and ff figures below come only from `signoff sim`.
 
 | Row | Figure | Limit | tt | Worst corner | Note |
 |-----|--------|-------|----|--------------|------|
