@@ -2,10 +2,11 @@
 # Makefile: build and test targets of wetbridge
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-CONFIG   := signoff/wetbridge.toml
+PDK_ROOT    ?= /opt/pdk
+PYTHON      ?= python3
+SIGNOFF     ?= signoff
+CONFIG      := signoff/wetbridge.toml
+CONFIG_MDOA := signoff/wb_mdoa.toml
 
 export PDK_ROOT
 
@@ -19,16 +20,20 @@ export PDK_ROOT
 
 all: wakeup
 
-# whole IP waking up at gain 100, +5 mV, typical corner
-wakeup: sequencer
+# whole IP waking up at gain 100, +5 mV, typical corner, extracted op-amp
+wakeup: sequencer layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
 
-# the pending list is printed whatever the verdict
-test: test-sequencer sequencer
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+# Both configurations run whatever the other gives, and the pending list is
+# printed whatever the verdicts.
+test: test-sequencer test-benches test-layout test-doc sequencer layout
+	status=0; \
+	$(SIGNOFF) run $(CONFIG_MDOA) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-signoff: sequencer
+signoff: sequencer layout
+	$(SIGNOFF) run $(CONFIG_MDOA)
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -78,3 +83,105 @@ test-sequencer: test-rtl test-gates
 
 clean-sequencer:
 	rm -rf $(SEQUENCER_BUILD)
+
+# ------------------------------------------------------------------------------
+# Bench measurements
+# ------------------------------------------------------------------------------
+
+.PHONY: test-benches test-doc results-table
+
+# known answers of the shared settling, overshoot and phase-margin measurements
+test-benches:
+	$(PYTHON) tests/benches/test_measurements.py
+
+# known answers of the results-table writer
+test-doc:
+	$(PYTHON) tests/doc/test_results_table.py
+	$(PYTHON) tests/doc/test_crossings_table.py
+
+# the README's results table, from a schematic run and an extracted run
+RESULTS_SCHEMATIC ?= build/signoff/schematic/spec/values.csv
+RESULTS_EXTRACTED ?= build/signoff/wetbridge/spec/values.csv
+results-table:
+	$(PYTHON) scripts/results_table.py --spec signoff/wetbridge.limits.toml signoff/wetbridge.toml \
+	    --schematic $(RESULTS_SCHEMATIC) --extracted $(RESULTS_EXTRACTED) --readme README.md
+
+# ------------------------------------------------------------------------------
+# Layout matching and picture
+# ------------------------------------------------------------------------------
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+LAYOUT_GDS    ?= build/layout/wb_mdoa.gds
+LAYOUT_CELL   ?= wb_mdoa
+
+.PHONY: test-layout check-matching layout-picture
+
+# the drawn cell must exist, so a missing layout fails here
+test-layout: layout
+	$(LAYOUT_PYTHON) tests/layout/test_check_matching.py
+	$(LAYOUT_PYTHON) tests/layout/test_plot_layout.py
+	@test -f $(LAYOUT_GDS) || { echo "test-layout: $(LAYOUT_GDS) is not built"; exit 1; }
+	$(LAYOUT_PYTHON) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
+
+# the layout is rebuilt first when its script has changed
+# the check alone, for the layout fault of signoff/wb_mdoa.toml
+check-matching: layout
+	$(LAYOUT_PYTHON) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
+
+layout-picture: $(LAYOUT_GDS)
+	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(LAYOUT_GDS) --top $(LAYOUT_CELL) --output doc/wb_mdoa_layout.png
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE     ?= /opt/eda/bin/python
+MAGIC          ?= magic
+LAYOUT_BUILD   := build/layout
+LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DEVICES := $(LAYOUT_BUILD)/wb_mdoa_devices.gds
+
+.PHONY: layout
+
+layout: $(LAYOUT_BUILD)/wb_mdoa.gds
+
+# Magic draws the capacitor unit and the resistor with the kit's generators
+$(LAYOUT_DEVICES): scripts/layout/wb_mdoa_devices.tcl
+	mkdir -p $(LAYOUT_BUILD)
+	cd $(LAYOUT_BUILD) && LAYOUT_DEVICES=wb_mdoa_devices.gds $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) \
+	    $(CURDIR)/scripts/layout/wb_mdoa_devices.tcl > wb_mdoa_devices.log 2>&1
+	test -s $@ || { echo "Magic wrote no $@; see $(LAYOUT_BUILD)/wb_mdoa_devices.log"; exit 1; }
+
+$(LAYOUT_BUILD)/wb_mdoa.gds: scripts/layout/wb_mdoa.py $(LAYOUT_DEVICES)
+	$(PYTHON_EXE) scripts/layout/wb_mdoa.py $(LAYOUT_DEVICES) $@
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI, recorded in doc/
+# ------------------------------------------------------------------------------
+
+CROSSINGS         := ss_hot,ff_hot_low,ff_cold_low,ss_passives_low,ff_passives_high,sf_hot_low,fs_cold_low
+CROSSINGS_BENCHES := gain startup stability swing noise supply wakeup_g10 wakeup
+
+.PHONY: crossings gain-rc crossings-table
+
+# each block's shortest bench at the crossings of the ranges, extracted op-amp
+crossings: sequencer layout
+	status=0; \
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings || status=1; \
+	$(SIGNOFF) sim sweeps/crossings_mdoa.toml follower --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings_mdoa || status=1; \
+	$(MAKE) crossings-table || status=1; \
+	exit $$status
+
+# doc/crossings.rst from the two runs of make crossings
+crossings-table:
+	$(PYTHON) scripts/crossings_table.py --corners sweeps/corners.toml \
+	    --part channel signoff/wetbridge.limits.toml,signoff/wetbridge.toml build/signoff/crossings/spec/values.csv \
+	    --part op-amp signoff/wb_mdoa.limits.toml build/signoff/crossings_mdoa/spec/values.csv \
+	    --command "make crossings" --output doc/crossings.rst \
+	    --listed "supply_active=the specification sets this limit at tt alone; the current at every corner is for the datasheet (design review L3)"
+
+# gain with the op-amp extracted with wire resistance as well as capacitance
+gain-rc: layout
+	$(SIGNOFF) sim sweeps/gain_rc.toml gain --corner tt,ss,ff --samples 0 --out build/signoff/gain_rc

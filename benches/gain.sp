@@ -6,9 +6,13 @@ wetbridge DC gain error at gain 10 and 100
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
 
-.param vd   = 0
-.param g100 = 0
-.csparam dvdd = {dvdd}
+.param vd        = 0
+.param g100      = 0
+.param bridge_cm = 0.9
+.param vexc      = {2*bridge_cm}
+.csparam dvdd      = {dvdd}
+.csparam vdd       = {vdd}
+.csparam bridge_cm = {bridge_cm}
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bridge
@@ -18,8 +22,8 @@ vavdd  avdd   0 {vdd}
 vref   vcmsrc 0 0.9
 rvcm   vcmsrc vcm 50
 vmid   mid    0 0.9
-vexc   exc    0 1.8
-xbridge exc 0 inp inn wb_bridge d={vd/1.8}
+vexc   exc    0 {vexc}
+xbridge exc 0 inp inn wb_bridge d={vd/vexc}
 
 * ------------------------------------------------------------------------------
 * Controls, pin released
@@ -50,27 +54,38 @@ let outn = 0
 let nominal = 0
 let error = 0
 
-* gain error in both ranges from +-5 mV
+* gain error in both ranges from +-5 mV, with the bridge at bridge_cm and then
+* excited from AVDD, which puts its common mode at AVDD/2
 let vdiff = 5m
-foreach range 0 1
-  alterparam g100 = $range
-  alterparam vd = 5m
-  reset
-  op
-  let outp = v(out)
-  alterparam vd = -5m
-  reset
-  op
-  let outn = v(out)
-  let nominal = 10
-  if $range = 1
-    let nominal = 100
-  end
-  let error = 100*((outp - outn)/(2*vdiff)/nominal - 1)
-  if $range = 0
-    echo "error_g10_pct = $&error"
+let fixed_excitation = 2*bridge_cm
+foreach ratiometric 0 1
+  if $ratiometric = 0
+    alterparam vexc = $&fixed_excitation
+    set tag = ""
   else
-    echo "error_g100_pct = $&error"
+    alterparam vexc = $&vdd
+    set tag = "ratio_"
+  end
+  foreach range 0 1
+    alterparam g100 = $range
+    alterparam vd = 5m
+    reset
+    op
+    let outp = v(out)
+    alterparam vd = -5m
+    reset
+    op
+    let outn = v(out)
+    let nominal = 10
+    if $range = 1
+      let nominal = 100
+    end
+    let error = 100*((outp - outn)/(2*vdiff)/nominal - 1)
+    if $range = 0
+      echo "error_{$tag}g10_pct = $&error"
+    else
+      echo "error_{$tag}g100_pct = $&error"
+    end
   end
 end
 

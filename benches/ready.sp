@@ -8,17 +8,20 @@ wetbridge READY against OUT settling: negative input, range changes, supply ramp
 .include $ROOT/build/sequencer/wb_sequencer.spice
 .include $ROOT/benches/wb_fixture.spice
 
-* case settings, changed between runs; pair 0 runs a negative input in
-* each range, pair 1 a range change each way, pair 2 a supply ramp with EN high
+* KLU, the sparse solver, cut a whole-IP transient by 18 % with the same
+* figures (wakeup at tt: 221 s against 270 s of CPU); .noise must not use it
+.options klu
+
+* case settings, set by the control block for the case that ready_case picks
 .param vd      = 5m
 .param gstart  = 1
 .param gend    = 1
 .param tchange = 0
 .param ten     = 2u
 .param ramped  = 0
-.param pair    = 0
-.csparam dvdd  = {dvdd}
-.csparam pair  = {pair}
+.param ready_case = 1
+.csparam dvdd       = {dvdd}
+.csparam ready_case = {ready_case}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -50,11 +53,12 @@ vclk  clkx  0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk  clkx  clk 100
 
 * ------------------------------------------------------------------------------
-* Device and pin load
+* Device, pin load and host input on READY
 * ------------------------------------------------------------------------------
 
 xdut avdd dvdd 0 inp inn vcm out en gain clk ready wetbridge
 xload out mid wb_load
+xhost ready dvdd 0 wb_host_input
 
 .control
 set num_threads=1
@@ -66,14 +70,11 @@ let worst = 1e3
 let unsettled = 0
 let margin = 0
 
-set cases = ( 1 2 )
-if pair = 1
-  set cases = ( 3 4 )
-end
-if pair = 2
-  set cases = ( 5 )
-end
+* one case a run, so that the cases run side by side
+set cases = "$&ready_case"
 
+* each case ends about 6.5 us after its READY, so that the final value of OUT
+* is taken from 2.5 us after READY on
 * cases: 1 -5 mV at gain 100, 2 -5 mV at gain 10, 3 gain 10 to 100,
 * 4 gain 100 to 10, 5 supply ramp at gain 100 and +5 mV
 foreach case $cases
@@ -83,11 +84,11 @@ foreach case $cases
   set start = 1
   set end = 1
   set change = 0
-  set stop = 60u
+  set stop = 37u
   set ramp = 0
   if $case = 5
     set ramp = 1
-    set stop = 70u
+    set stop = 45u
   end
   if $case = 1
     set signed = -5m
@@ -96,17 +97,17 @@ foreach case $cases
     set signed = -5m
     set start = 0
     set end = 0
-    set stop = 40u
+    set stop = 16u
   end
   if $case = 3
     set start = 0
-    set change = 30u
-    set stop = 90u
+    set change = 15u
+    set stop = 53u
   end
   if $case = 4
     set end = 0
-    set change = 45u
-    set stop = 85u
+    set change = 32u
+    set stop = 49u
   end
   alterparam vd = $signed
   alterparam gstart = $start
@@ -116,35 +117,28 @@ foreach case $cases
   reset
   tran 10n $stop 0 20n
 
-  * final value and band of the step from VCM
+  * final value and last exit from a band of 0.1 % of the step from VCM
   let tstop = $stop
   let tfinal = tstop - 4u
-  let final = -1
   let vcmend = -1
-  meas tran final  avg v(out) from=$&tfinal to=$&tstop
   meas tran vcmend avg v(vcm) from=$&tfinal to=$&tstop
-  if final < 0 | vcmend < 0
-    echo "error: final value of case $case not measured"
+  if vcmend < 0
+    echo "error: VCM of case $case not measured"
     quit 1
   end
-  let band = 0.001*abs(final - vcmend)
-  let hi = final + band
-  let lo = final - band
+  set settle_signal = "v(out)"
+  let settle_from = tfinal
+  let settle_to = tstop
+  let settle_base = vcmend
+  let settle_fraction = 0.001
+  .include $ROOT/benches/wb_settling.ctl
 
-  * last exit from the band and the READY rise after the change
-  let tup = -1
-  let tdn = -1
+  * READY rise after the change
   let tready = -1
-  meas tran tup when v(out)=$&hi cross=last
-  meas tran tdn when v(out)=$&lo cross=last
   meas tran tready when v(ready)=$&half rise=1 td=$change
-  if tready < 0 | (tup < 0 & tdn < 0)
-    echo "error: READY or settling of case $case not measured"
+  if tready < 0
+    echo "error: READY of case $case never rose"
     quit 1
-  end
-  let tsettle = tup
-  if tdn > tup
-    let tsettle = tdn
   end
   let margin = (tready - tsettle)*1e6
   echo "margin_case$case = $&margin"

@@ -103,48 +103,11 @@ foreach range 0 1
     alterparam g100 = $range
     alterparam held = $hold
     reset
-    alter vouter acmag = 1
-    alter iouter acmag = 0
-    ac dec 40 1 1g
-    set voltage_plot = $curplot
-    let vy_v = v(fb_gate)
-    let iv_v = i(vouter)
-    alter vouter acmag = 0
-    alter iouter acmag = 1
-    ac dec 40 1 1g
-    let vy_i = v(fb_gate)
-    let iv_i = i(vouter)
-    let vy_v = {$voltage_plot}.vy_v
-let iv_v = {$voltage_plot}.iv_v
-let loop = -1/(1 - 1/(2*(iv_v*vy_i - vy_v*iv_i) + vy_v + iv_i))
-    let loop_db = db(loop)
-    let loop_deg = 180/pi*cph(loop)
-
-    * worst margin over every unity crossing; none, or no gain at DC, fails
-    let crossings = 0
-    let margin = 1000
-    let last = length(loop_db) - 1
-    let k = 0
-    while k < last
-      let here = loop_db[k]
-      let next = loop_db[k+1]
-      if (here >= 0 & next < 0) | (here < 0 & next >= 0)
-        let share = here/(here - next)
-        let candidate = 180 + loop_deg[k] + share*(loop_deg[k+1] - loop_deg[k])
-        let crossings = crossings + 1
-        if candidate < margin
-          let margin = candidate
-        end
-      end
-      let k = k + 1
-    end
-    set case_ok = 0
-    if crossings > 0
-      if loop_db[0] > 0
-        set case_ok = 1
-      end
-    end
-    if $case_ok = 1
+    set loop_vsource = vouter
+    set loop_isource = iouter
+    set loop_node = fb_gate
+    .include $ROOT/benches/wb_loop_margin.ctl
+    if $loop_ok = 1
       echo "outer loop g100=$range held=$hold: $&margin deg over $&crossings crossing(s)"
       let worst = $pm_outer
       if margin < worst
@@ -166,46 +129,11 @@ alterparam held = 1
 reset
 alter vouter acmag = 0
 alter iouter acmag = 0
-alter vinner acmag = 1
-alter iinner acmag = 0
-ac dec 40 1 1g
-set voltage_plot = $curplot
-let vy_v = v(yb_inner)
-let iv_v = i(vinner)
-alter vinner acmag = 0
-alter iinner acmag = 1
-ac dec 40 1 1g
-let vy_i = v(yb_inner)
-let iv_i = i(vinner)
-let vy_v = {$voltage_plot}.vy_v
-let iv_v = {$voltage_plot}.iv_v
-let loop = -1/(1 - 1/(2*(iv_v*vy_i - vy_v*iv_i) + vy_v + iv_i))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let crossings = 0
-let margin = 1000
-let last = length(loop_db) - 1
-let k = 0
-while k < last
-  let here = loop_db[k]
-  let next = loop_db[k+1]
-  if (here >= 0 & next < 0) | (here < 0 & next >= 0)
-    let share = here/(here - next)
-    let candidate = 180 + loop_deg[k] + share*(loop_deg[k+1] - loop_deg[k])
-    let crossings = crossings + 1
-    if candidate < margin
-      let margin = candidate
-    end
-  end
-  let k = k + 1
-end
-set case_ok = 0
-if crossings > 0
-  if loop_db[0] > 0
-    set case_ok = 1
-  end
-end
-if $case_ok = 1
+set loop_vsource = vinner
+set loop_isource = iinner
+set loop_node = yb_inner
+.include $ROOT/benches/wb_loop_margin.ctl
+if $loop_ok = 1
   echo "XB follower: $&margin deg over $&crossings crossing(s)"
   set pm_inner = "$&margin"
 else

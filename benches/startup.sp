@@ -46,53 +46,25 @@ tran 10n $&tstop 0 20n
 let tfinal = tstop - 4u
 
 * reference current within 5 % of final, from EN
-let final = 1
-meas tran final avg i(vbias_en) from=$&tfinal to=$&tstop
-if final > 0
-  echo "error: reference current from EN not measured"
-  quit 1
-end
-let tup = -1
-let tdn = -1
-let hi = final*0.95
-let lo = final*1.05
-meas tran tup when i(vbias_en)=$&hi cross=last
-meas tran tdn when i(vbias_en)=$&lo cross=last
-if tup < 0 & tdn < 0
-  echo "error: reference current from EN never crossed its band"
-  quit 1
-end
-let tlast = tup
-if tdn > tup
-  let tlast = tdn
-end
-let enable_us = (tlast - ten)*1e6
+set settle_signal = "i(vbias_en)"
+let settle_from = tfinal
+let settle_to = tstop
+let settle_base = 0
+let settle_fraction = 0.05
+.include $ROOT/benches/wb_settling.ctl
+let enable_us = (tsettle - ten)*1e6
 
 * reference current within 5 % of final, from 90 % of the ramp
-let final = 1
-meas tran final avg i(vbias_rp) from=$&tfinal to=$&tstop
-if final > 0
-  echo "error: reference current after the ramp not measured"
-  quit 1
-end
 let t90 = -1
 let level = 0.9*vdd
 meas tran t90 when v(ramp)=$&level rise=1
-let tup = -1
-let tdn = -1
-let hi = final*0.95
-let lo = final*1.05
-meas tran tup when i(vbias_rp)=$&hi cross=last
-meas tran tdn when i(vbias_rp)=$&lo cross=last
-if t90 < 0 | (tup < 0 & tdn < 0)
-  echo "error: reference current after the ramp never crossed its band"
+if t90 < 0
+  echo "error: the supply ramp never reached 90 %"
   quit 1
 end
-let tlast = tup
-if tdn > tup
-  let tlast = tdn
-end
-let ramp_us = (tlast - t90)*1e6
+set settle_signal = "i(vbias_rp)"
+.include $ROOT/benches/wb_settling.ctl
+let ramp_us = (tsettle - t90)*1e6
 
 * a current already in its band at 90 % of the ramp has no wait
 if ramp_us < 0

@@ -8,10 +8,14 @@ wetbridge supply currents, active and powered down
 .include $ROOT/build/sequencer/wb_sequencer.spice
 .include $ROOT/benches/wb_fixture.spice
 
+* KLU, the sparse solver, cut a whole-IP transient by 18 % with the same
+* figures (wakeup at tt: 221 s against 270 s of CPU); .noise must not use it
+.options klu
+
 .param vd    = 5m
 .param ten   = 2u
-.param toff  = 50u
-.param tstop = 90u
+.param toff  = 40u
+.param tstop = 64u
 .csparam tstop = {tstop}
 
 * ------------------------------------------------------------------------------
@@ -32,22 +36,23 @@ vexc exc 0 pwl(0 0 {ten} 0 {ten+5n} 1.8 {toff} 1.8 {toff+5n} 0)
 xbridge exc 0 inp inn wb_bridge d={vd/1.8}
 
 * ------------------------------------------------------------------------------
-* Logic inputs; the clock stops 75 cycles in
+* Logic inputs; the clock stops 53 cycles in
 * ------------------------------------------------------------------------------
 
 ven   enx   0 pwl(0 0 {ten} 0 {ten+5n} {dvdd} {toff} {dvdd} {toff+5n} 0)
 ren   enx   en 1k
 vgain gainx 0 {dvdd}
 rgain gainx gain 1k
-vclk  clkx  0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 75)
+vclk  clkx  0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 53)
 rclk  clkx  clk 100
 
 * ------------------------------------------------------------------------------
-* Device and pin load
+* Device, pin load and host input on READY
 * ------------------------------------------------------------------------------
 
 xdut avdd dvdd 0 inp inn vcm out en gain clk ready wetbridge
 xload out mid wb_load
+xhost ready dvdd 0 wb_host_input
 
 .control
 set num_threads=1
@@ -61,12 +66,12 @@ let vcm_active = 1
 let vcm_off = 1
 let dvdd_clock = 1
 let dvdd_still = 1
-meas tran active     avg i(vavdd) from=40u to=50u
-meas tran vcm_active avg i(vref)  from=40u to=50u
-meas tran dvdd_clock avg i(vdvdd) from=65u to=75u
-meas tran off        avg i(vavdd) from=80u to=90u
-meas tran vcm_off    avg i(vref)  from=80u to=90u
-meas tran dvdd_still avg i(vdvdd) from=80u to=90u
+meas tran active     avg i(vavdd) from=32u to=40u
+meas tran vcm_active avg i(vref)  from=32u to=40u
+meas tran dvdd_clock avg i(vdvdd) from=45u to=53u
+meas tran off        avg i(vavdd) from=56u to=64u
+meas tran vcm_off    avg i(vref)  from=56u to=64u
+meas tran dvdd_still avg i(vdvdd) from=56u to=64u
 if active > 0 | off > 0 | dvdd_clock > 0 | dvdd_still > 0
   echo "error: a supply current was not measured"
   quit 1

@@ -33,7 +33,10 @@ xload out mid wb_load
 .control
 set num_threads=1
 
-dc vsweep -10m 10m 50u
+* A sweep that starts at -8 mV or beyond finds an operating point from which
+* every later point needs gmin stepping (about 1.5 s a point), so it starts
+* at -7.8 mV, beyond both edges at every corner run so far.
+dc vsweep -7.8m 7.8m 50u
 let out = v(out)
 let slope = deriv(out)
 let points = length(slope)
@@ -52,6 +55,10 @@ while index < points - 1
   let index = index + 1
 end
 let edge_a = out[index]
+if index = points - 1
+  echo "error: incremental gain still at least 98 at the high end of the sweep"
+  quit 1
+end
 let index = centre
 while index > 0
   if slope[index - 1] < 98
@@ -60,6 +67,10 @@ while index > 0
   let index = index - 1
 end
 let edge_b = out[index]
+if index = 0
+  echo "error: incremental gain still at least 98 at the low end of the sweep"
+  quit 1
+end
 
 let high = edge_a
 let low = edge_b

@@ -37,3 +37,14 @@ rconnect_n CONNECT_N VSS 1k
 vg100      G100   VSS {g100*dvdd}
 vg100_n    G100_N VSS {(1-g100)*dvdd}
 .ends wb_controls
+
+* ------------------------------------------------------------------------------
+* Host logic input
+* ------------------------------------------------------------------------------
+
+* One kit inverter on DVDD stands for the host's input on READY. signoff takes
+* kit cells from the kit and drops the copies in decks, so this cell is defined
+* once, beside the sequencer's cells.
+.subckt wb_host_input A DVDD VSS
+xinv A VSS VSS DVDD DVDD Y sky130_fd_sc_hd__inv_1
+.ends wb_host_input

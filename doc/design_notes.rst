@@ -43,6 +43,17 @@ combined models, or from ``signoff sim`` on the named bench.
   devices in series (576 um2), which conducts about 21 uA at tt. The first cut
   built the same stack from 72 small units, which made the whole-IP transients
   slow.
+- The gain rested on the bridge's common mode. With the bridge excited from
+  AVDD its common mode is AVDD/2 (0.855 V at 1.71 V) while VCM stays at
+  0.9 V, and the gain error at ss moved from -0.14 % to -0.62 % at gain 10
+  and from -0.59 % to -1.06 % at gain 100. The cause was split on copies of
+  the gain bench at ss, with the op-amp changed in scratch netlists that were
+  not committed: with both tails replaced by fixed 17.2 uA sources the shift
+  at gain 10 fell to -0.11 %, with the input bodies tied to their sources it
+  fell to -0.24 %, and with both it vanished (+0.01 %). The tails, whose
+  current fell by 0.5 % when the tail node of pair 1 dropped by 35 mV, were
+  the larger cause and the body effect the smaller. See section 2 for the
+  repair.
 
 1.2 Reference
 -------------
@@ -107,6 +118,64 @@ combined models, or from ``signoff sim`` on the named bench.
   whole IP moved to the ``ready`` bench, and ``startup`` keeps the two
   references alone.
 
+- The first measurement of YA's settling for the counts took YA against its
+  value at the end of the run, after the pin was connected, and then against
+  its value in the last microsecond before CONNECT. The pin load moves YA by
+  more than its 0.1 % band once released, and the pull gate couples a step
+  into YA as it opens one cycle before CONNECT, so both read the settling as
+  the window's start. YA is now taken against its value in the last
+  microsecond before PULL falls.
+- That reference still moves with PULL, because YA keeps creeping toward
+  its final value behind the hold. With the counts of that time (PULL on
+  cycle 17 at gain 100) YA read 17.01 us at ss and 85 C, and with the
+  margin raised to 2.0 in a scratch build of the sequencer (PULL on cycle
+  29) it read 19.48 us (``signoff sim sweeps/crossings.toml wakeup
+  wakeup_g10 --corner ss,ss_hot,sf_hot_low,fs_cold_low,ff_hot_low
+  --samples 0`` on that build), and with the final counts 18.81 us
+  (``make crossings``). At gain 10 the order is the other way: 4.89 us with
+  PULL late, 5.04 us with the final counts. The counts now take the larger
+  of the two at each gain, as the RTL states beside the formula.
+- The first CI run of the channel on the extracted op-amp took 1848 s for
+  its rows alone, over the 30 minute budget of CI. The whole-IP
+  transients use KLU, which cut a wake-up run at tt from 270 s to 221 s of
+  CPU with the same figures (``.noise`` is left on the default solver,
+  which KLU breaks), and every whole-IP run now ends about 6.5 us after
+  READY instead of 15 to 19 us after it.
+- With the extracted op-amp the swing sweep from -10 mV took 447 s at ss,
+  and one from -8 mV took 470 s: a sweep that starts at -8 mV or beyond
+  finds an operating point from which every later point needs gmin stepping
+  (about 1.5 s a point). The sweep now runs from -7.8 mV to +7.8 mV, beyond
+  both edges at every corner run so far, and fails if the gain still holds
+  at either end.
+- The ``ready`` bench ran its five cases in one deck, which took 5780 s of
+  CPU on one core and set the length of CI. Each case is now one run,
+  chosen by the parameter ``ready_case`` through the row's ``at`` list, so
+  the five run side by side.
+
+1.6 Layout
+----------
+
+- Magic's latch-up rule LU.3 flagged the middle of the output driver, which
+  lay more than 15 um from every n-tap with the header between it and the
+  ring. An n-tap strip now stands between driver and header.
+- A first-metal notch between the dummies' gate bars and the TAIL strips,
+  beside the wide leg to the tail string, broke met1.2 and met1.3a. The comb
+  now covers the bars, and the wide leg starts 0.3 um inside the comb.
+- pFET poly contacts 0.19 um from the diffusion broke licon.9 with psdm.5a,
+  which ask 0.235 um for a pFET. The gate heads of pFETs are now longer.
+- The first LVS found 41 nfets against 37 and two extra nets, because each
+  well fed only its own tail string and the bottom wells' tails reached no
+  other well. Straps now join each tail across its diagonal.
+- Tail strings widened to 50 um for 100 um of tail width reached the n-tap
+  pad of the deep n-well between the wells, and LVS found TAIL1 and TAIL2 on
+  AVDD. The strings are 46 um wide with gates of l=0.9, which keeps 20 uA at
+  tt in the room that the wells leave.
+- The matching check of the built GDS found the diagonal tail straps unequal:
+  0.60 um against 0.55 um on met2 and risers 0.8 um apart in length on met3.
+  Both bottom runs are now 0.55 um wide, and each top jog sits at the height
+  of its own bottom run, which makes the risers equal.
+
+
 2 Recorded attempts at missed rows
 ==================================
 
@@ -118,6 +187,31 @@ Each attempt at a missed row is listed with the run that measured it.
   bench gave 1.586 V and 0.185 V at tt, 1.595 V and 0.160 V at ss, and
   1.571 V and 0.219 V at ff, all met.
 
+- ``gain_ratiometric_g10`` and ``gain_ratiometric_g100`` (the bridge's common
+  mode at AVDD/2, 30 mismatch samples). Before the repair the worst samples
+  at ss were -1.06 % at gain 10, which missed, and -1.97 % at gain 100.
+  Attempt 1, each input pair in its own isolated p-well tied to its tail:
+  the nominal error at ss with the bridge at 0.855 V rose to -0.42 % and
+  -0.88 % (scratch gain deck at ss, not committed), because the tail nodes
+  rose by 42 mV and gave the tails more room. Attempt 2, a tail of one l=8
+  device, a stack of four units at half the current density, and a cascode
+  on the stack from an ideal bias, each on top of attempt 1: none moved the
+  shift at gain 10 below -0.16 % (single device -0.41 %, half density
+  -0.24 %, cascode -0.16 % at best), because the tail node leaves too little
+  room for a cascode and the output resistance of the kit's device at 0.2 V
+  is set by drain-induced barrier lowering, not by its saturation voltage.
+  Shorter input devices of the same area lowered the loaded gain (-1.0 % at
+  gain 100 with the bridge at 0.9 V) and were dropped. Attempt 3, tails of
+  eight units of w=100 l=1 in series on top of attempt 1: the seven lower
+  units degenerate the top one, the shift at gain 10 falls to -0.16 %, and
+  the tail current stays at 20.6 uA at tt (21.0 uA before). ``signoff sim
+  signoff/wetbridge.toml gain`` then gave worst samples of -0.74 % and
+  -1.70 % at ss, -0.38 % and -1.39 % at tt, and +0.38 % and -1.18 % at ff,
+  all met. The drawn op-amp builds each tail as two parallel strings of
+  eight units of w=46 l=0.9, which fit the room that the isolated wells
+  leave (section 1.6) and keep about 20 uA at tt; on the extracted op-amp
+  the worst samples are given in the README's results table.
+
 3 Departures from the plan
 ==========================
 
@@ -127,9 +221,30 @@ Each attempt at a missed row is listed with the run that measured it.
   to EN.
 - The output stage of each op-amp runs at about 125 uA instead of 40 uA, so the
   loaded gain of XA keeps the gain error at gain 100 near -0.5 %. The whole IP
-  draws 377.4 uA at tt against 205 uA budgeted (``supply`` bench at tt), with
-  the limit at 450 uA.
-- The counts are still the first values of the plan (2, 3, 5 and 16, 17, 23
-  cycles). READY rises 1.47 us after OUT is inside its band at gain 10 at ss
-  (``wakeup_g10`` and ``ready`` benches), the smallest margin of all cases, so
-  the counts are to be set again from the extracted netlist.
+  draws 372.4 uA at tt on the extracted op-amp against 205 uA budgeted
+  (``supply`` bench in ``signoff run signoff/wetbridge.toml``), with the
+  limit at 450 uA.
+- The counts are set by formula in ``rtl/wb_sequencer.sv`` from times
+  measured on the extracted op-amp at the slowest corner or crossing: the
+  release of the reset switches (1.50 us), YA inside 0.1 % before PULL falls
+  (5.04 us at gain 10 and 19.48 us at gain 100, both at ss and 85 C, the
+  larger of the two measurements that section 1.5 tells) and the pin inside
+  0.1 % after CONNECT (0.64 us at gain 10 and 3.94 us at gain 100, both at
+  ff, 85 C and 1.89 V with high resistors and capacitors), each multiplied
+  by a margin of 1.2 and rounded up to whole 1 us cycles. PULL, CONNECT and
+  READY fall on cycles 4, 5 and 6 at gain 10 and 21, 22 and 27 at gain 100,
+  against 2, 3, 5 and 16, 17, 23 in the plan,
+  which lengthens the wake-up at gain 100 by about 4 us.
+- Each input pair sits in its own isolated p-well in a deep n-well, with its
+  body tied to its own tail, and each tail is two parallel strings of eight
+  w=46 l=0.9 devices instead of one stack of four w=72 l=2. This holds the
+  gain when the bridge's common mode leaves VCM (section 2). Against the
+  first schematic it cost some loaded gain and phase: the gain-100 error at
+  ss moved from -0.59 % to -0.66 %, the inner loop's phase margin from
+  74 deg to 64 to 68 deg, and the op-amp start-up at ss from 1.44 us to
+  3.2 us, all still inside their limits.
+- The extracted follower's unity-gain frequency at ss is 3.93 MHz
+  (``signoff run signoff/wb_mdoa.toml``), just under the 4 MHz that the plan
+  gave as its floor; the locked row reads only the phase margin, and the
+  wake-up rows, which the bandwidth sets, are met on the extracted
+  netlist.

@@ -7,8 +7,12 @@ wetbridge design review table
 
 The architecture was reviewed by reading, before any circuit was drawn, for
 ordinary operation, operation at the limits and across mode changes, and the
-budgets. A second reading of the plan added case Q1. Each row gives the case
-that fails, its severity, the change made and the bench or run that covers it.
+budgets. A second reading of the plan added case Q1. The first whole channel
+was then read as netlists and waveforms and run at crossings of the ranges
+(cases L1 to L5), and the plan of the drawn op-amp and the model was read for
+faults between the parts (cases P1 to P5; P2 belongs to the model and is not
+built yet). Each row gives the case that fails, its severity, the change made
+and the bench or run that covers it.
 Where a bench is named, it is a bench of ``signoff/wetbridge.toml`` and runs at
 tt, ss and ff in CI unless stated otherwise.
 
@@ -74,7 +78,9 @@ The findings and their cover are listed in the following table.
      - serious
      - ``signoff/wb_mdoa.toml`` of kind analog with its own row, and the models
        configuration simulates the extracted op-amp.
-     - Not built yet: the layout is listed in ``signoff/pending``.
+     - drc, lvs and pex of ``signoff/wb_mdoa.toml`` and its row ``stability``
+       (``follower`` bench); every bench of ``signoff/wetbridge.toml`` runs on
+       the extracted op-amp.
    * - R7
      - At gain 100 the tap is one unit against 49, so a narrow unit gives about
        1.4 % gain sigma, and tail mismatch adds about 0.5 %.
@@ -130,3 +136,89 @@ The findings and their cover are listed in the following table.
        (-5 mV in each range, a range change each way, a supply ramp), each
        holding the time from OUT entering its 0.1 % band to READY at zero or
        more.
+   * - L1
+     - A bridge excited from AVDD sits at AVDD/2 (0.855 V at 1.71 V) while VCM
+       stays at 0.9 V. At ss the gain error moved from -0.14 % to -0.62 % at
+       gain 10, and the worst of 30 samples reached -1.06 %.
+     - serious
+     - Cause split on scratch copies of the gain bench: the tails (their
+       current follows the tail node of pair 1) gave most of the shift, the
+       body effect of the input pairs the rest. Each pair sits in an isolated
+       p-well tied to its tail, and each tail is two parallel strings of
+       eight units in series.
+     - Project rows ``gain_ratiometric_g10`` and ``gain_ratiometric_g100``:
+       the gain bench with the bridge excited from AVDD, 30 samples at tt, ss
+       and ff. ``bridge_cm`` of the gain bench sweeps the common mode
+       (``signoff sim ... gain --at bridge_cm=...``).
+   * - L2
+     - At ss and 85 C, OUT rises 22 % of its step beyond its final value for
+       about 1 us after CONNECT, while the loop recovers the charge that the
+       pin load takes from YA.
+     - minor
+     - None needed for the rows, because READY is still low. The peak is
+       printed so that a sampling stage downstream can be set against it.
+     - ``wakeup`` and ``wakeup_g10`` print ``overshoot_v`` and
+       ``overshoot_pct``.
+   * - L3
+     - The active AVDD current is 456.8 uA at ff, 85 C and 1.71 V (``make
+       crossings``) and 464.5 uA at ff, 85 C and 1.89 V (the ``supply`` run
+       at ff of ``signoff run signoff/wetbridge.toml``, read from its log),
+       on the extracted op-amp, against a limit that the specification sets
+       at tt.
+     - minor
+     - None in the circuit. The current at every corner is to be listed in
+       the datasheet, which is not written yet.
+     - ``supply`` bench at tt, ss and ff.
+   * - L4
+     - The last-exit settling measurement was written five times, and
+       ``wakeup_g10.sp`` was ``wakeup.sp`` with four values changed.
+     - minor
+     - One settling measurement (``benches/wb_settling.ctl``), one phase
+       margin measurement (``benches/wb_loop_margin.ctl``) and one wake-up
+       body (``benches/wb_wakeup.spice``), included by the decks.
+     - The same benches and rows, and the tests of the measurements in
+       ``tests/benches/``.
+   * - L5
+     - READY drives a logic input of the host, but no bench loaded it.
+     - minor
+     - A kit inverter on DVDD loads READY in the whole-IP benches.
+     - ``wakeup``, ``wakeup_g10``, ``ready`` and ``supply``.
+   * - P1
+     - Gain 10 at ss with a ratiometric bridge (worst sample -1.06 %): a
+       repair of the tails alone leaves the body effect, and a cascoded tail
+       needs about 0.1 V more at a tail node near 0.18 V.
+     - serious
+     - The cause was split first (L1), and input bodies tied to their tails
+       address both mechanisms.
+     - As L1.
+   * - P3
+     - An op-amp drawn in fingers adds devices and every parasitic capacitor
+       to whole-IP transients that already took most of the 615 s of CI.
+     - minor
+     - One extracted whole-IP run timed before the channel moved to the
+       extracted op-amp (wakeup at ss: 332 s of CPU against 261 s on the
+       schematic), every whole-IP transient ended about 6.5 us after READY,
+       the five ``ready`` cases run side by side, KLU on the whole-IP
+       transients, and the CI time kept in the README.
+     - The CI time and the time of the longest bench in the README.
+   * - P4
+     - A finger order that breaks the common centroid, or unequal source legs
+       of the two pairs, passes DRC, LVS and every simulation, because
+       capacitance-only extraction keeps every operating point and mismatch
+       draws are random per device.
+     - serious
+     - A product test reads the built GDS and checks the centroids of every
+       matched group and the source legs of the two pairs. The layout fault
+       swaps two cascode islands. One resistance-and-capacitance extracted
+       gain run is kept as a make target outside CI.
+     - ``make test-layout`` in CI, the fault ``swapped_cascode_islands`` of
+       ``signoff/wb_mdoa.toml``, and ``make gain-rc``.
+   * - P5
+     - The slowest wake-up and the smallest READY margin were found at
+       crossings (ss at 85 C), on a circuit that was then resized and drawn.
+     - minor
+     - The crossings run last, on the extracted op-amp with the final
+       counts, and a project row holds the gain-10 READY margin at ss and
+       85 C in CI.
+     - ``make crossings`` (recorded in ``doc/crossings.rst``) and the row
+       ``ready_settled_g10_hot``.

@@ -3,12 +3,31 @@
 // ==============================================================================
 
 module wb_sequencer #(
-    parameter int PULL_COUNT_G10     = 2,
-    parameter int CONNECT_COUNT_G10  = 3,
-    parameter int READY_COUNT_G10    = 5,
-    parameter int PULL_COUNT_G100    = 16,
-    parameter int CONNECT_COUNT_G100 = 17,
-    parameter int READY_COUNT_G100   = 23
+    // Wake-up times of the extracted channel at its slowest corner or crossing,
+    // in microseconds, from release_us, ya_settle_us and pin_settle_us of the
+    // wakeup and wakeup_g10 benches (signoff run and make crossings): reset
+    // released after EN; YA settled to 0.1 % behind the hold after EN; OUT
+    // settled to 0.1 % after CONNECT. YA is taken against its value just
+    // before PULL falls, so it was measured twice, with these counts and with
+    // MARGIN = 2.0 (PULL late, YA's reference settled), and the larger stands:
+    // gain 10 YA 5.04 (ss at 85 C, these counts), gain 100 YA 19.48 (ss at
+    // 85 C, PULL late); both pin times at ff, 85 C, 1.89 V with high R and C.
+    parameter real RELEASE_US         = 1.50,
+    parameter real YA_SETTLE_G10_US   = 5.04,
+    parameter real PIN_SETTLE_G10_US  = 0.64,
+    parameter real YA_SETTLE_G100_US  = 19.48,
+    parameter real PIN_SETTLE_G100_US = 3.94,
+    parameter real MARGIN             = 1.2,
+    parameter real CLOCK_US           = 1.0,
+
+    // CONNECT waits for YA from the release, READY for the pin from CONNECT,
+    // and PULL falls one cycle before CONNECT.
+    parameter int CONNECT_COUNT_G10  = int'($ceil(MARGIN * (YA_SETTLE_G10_US - RELEASE_US) / CLOCK_US)),
+    parameter int READY_COUNT_G10    = CONNECT_COUNT_G10 + int'($ceil(MARGIN * PIN_SETTLE_G10_US / CLOCK_US)),
+    parameter int PULL_COUNT_G10     = CONNECT_COUNT_G10 - 1,
+    parameter int CONNECT_COUNT_G100 = int'($ceil(MARGIN * (YA_SETTLE_G100_US - RELEASE_US) / CLOCK_US)),
+    parameter int READY_COUNT_G100   = CONNECT_COUNT_G100 + int'($ceil(MARGIN * PIN_SETTLE_G100_US / CLOCK_US)),
+    parameter int PULL_COUNT_G100    = CONNECT_COUNT_G100 - 1
 ) (
     input  logic CLK,
     input  logic EN,

@@ -8,23 +8,52 @@
 * First stage
 * ------------------------------------------------------------------------------
 
-* input pairs
-xp1      STAGE1   P1     TAIL1    VSS  sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ 704 um2 for flicker noise and offset
-xn1      MIRROR   N1     TAIL1    VSS  sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ matches xp1
-xp2      STAGE1   P2     TAIL2    VSS  sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ matches xp1
-xn2      MIRROR   N2     TAIL2    VSS  sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ matches xp1
+* Each pair sits in its own isolated p-well tied to its tail, so that neither
+* the body effect nor the threshold changes with the common mode.
+xp1      STAGE1   P1     TAIL1    TAIL1 sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ 704 um2 for flicker noise and offset
+xn1      MIRROR   N1     TAIL1    TAIL1 sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ matches xp1
+xp2      STAGE1   P2     TAIL2    TAIL2 sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ matches xp1
+xn2      MIRROR   N2     TAIL2    TAIL2 sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ matches xp1
 
-* Each tail is a stack of four NBIAS units widened 18 times, which conducts
-* about 21 uA at tt. One l=8 device of the same area conducts half as much
-* again and follows NBIAS less closely over the corners.
-xtail1_1 TAIL1    NBIAS  TAIL1_1  VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ 576 um2 a tail for the gm ratio
-xtail1_2 TAIL1_1  NBIAS  TAIL1_2  VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ stack of four
-xtail1_3 TAIL1_2  NBIAS  TAIL1_3  VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ stack of four
-xtail1_4 TAIL1_3  NBIAS  VSS      VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ stack of four
-xtail2_1 TAIL2    NBIAS  TAIL2_1  VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ matches tail 1
-xtail2_2 TAIL2_1  NBIAS  TAIL2_2  VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ matches tail 1
-xtail2_3 TAIL2_2  NBIAS  TAIL2_3  VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ matches tail 1
-xtail2_4 TAIL2_3  NBIAS  VSS      VSS  sky130_fd_pr__nfet_01v8 w=72   l=2   ad=20.88 as=20.88 pd=144.58  ps=144.58  $ matches tail 1
+* Each tail is a stack of eight units. The seven lower units degenerate the top
+* one, which halves the change of tail current with the tail node against a
+* stack of four. The tail node of pair 1 follows the bridge's common mode.
+* Each tail is drawn as two parallel strings of half width, a and b, in
+* diagonal corners of the input array, so that the two tails share a centroid.
+* l=0.9 keeps 20 uA at tt in strings as wide as the wells above them.
+xtail1a_1 TAIL1     NBIAS  TAIL1A_1  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ 331 um2 a string, 662 um2 a tail for the gm ratio
+xtail1a_2 TAIL1A_1  NBIAS  TAIL1A_2  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1a_3 TAIL1A_2  NBIAS  TAIL1A_3  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1a_4 TAIL1A_3  NBIAS  TAIL1A_4  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1a_5 TAIL1A_4  NBIAS  TAIL1A_5  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1a_6 TAIL1A_5  NBIAS  TAIL1A_6  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1a_7 TAIL1A_6  NBIAS  TAIL1A_7  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1a_8 TAIL1A_7  NBIAS  VSS       VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_1 TAIL1     NBIAS  TAIL1B_1  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_2 TAIL1B_1  NBIAS  TAIL1B_2  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_3 TAIL1B_2  NBIAS  TAIL1B_3  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_4 TAIL1B_3  NBIAS  TAIL1B_4  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_5 TAIL1B_4  NBIAS  TAIL1B_5  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_6 TAIL1B_5  NBIAS  TAIL1B_6  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_7 TAIL1B_6  NBIAS  TAIL1B_7  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+xtail1b_8 TAIL1B_7  NBIAS  VSS       VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ stack of eight
+
+xtail2a_1 TAIL2     NBIAS  TAIL2A_1  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2a_2 TAIL2A_1  NBIAS  TAIL2A_2  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2a_3 TAIL2A_2  NBIAS  TAIL2A_3  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2a_4 TAIL2A_3  NBIAS  TAIL2A_4  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2a_5 TAIL2A_4  NBIAS  TAIL2A_5  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2a_6 TAIL2A_5  NBIAS  TAIL2A_6  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2a_7 TAIL2A_6  NBIAS  TAIL2A_7  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2a_8 TAIL2A_7  NBIAS  VSS       VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_1 TAIL2     NBIAS  TAIL2B_1  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_2 TAIL2B_1  NBIAS  TAIL2B_2  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_3 TAIL2B_2  NBIAS  TAIL2B_3  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_4 TAIL2B_3  NBIAS  TAIL2B_4  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_5 TAIL2B_4  NBIAS  TAIL2B_5  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_6 TAIL2B_5  NBIAS  TAIL2B_6  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_7 TAIL2B_6  NBIAS  TAIL2B_7  VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
+xtail2b_8 TAIL2B_7  NBIAS  VSS       VSS  sky130_fd_pr__nfet_01v8 w=46   l=0.9 ad=13.34 as=13.34 pd=92.58   ps=92.58    $ matches tail 1
 
 * wide-swing cascoded mirror
 xmirror1 CASCODE1 MIRROR AVDD     AVDD sky130_fd_pr__pfet_01v8 w=240  l=5   ad=69.6  as=69.6  pd=480.58  ps=480.58  $ 1200 um2 for offset and mirror noise
@@ -51,17 +80,5 @@ xcomp1   ZERO     OUT             sky130_fd_pr__cap_mim_m3_1 w=27 l=27     $ fou
 xcomp2   ZERO     OUT             sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcomp3   ZERO     OUT             sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcomp4   ZERO     OUT             sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-
-* ------------------------------------------------------------------------------
-* Estimated wire capacitance
-* ------------------------------------------------------------------------------
-
-* ZERO also carries the bottom plate of the MIM capacitors
-cwire_stage1 STAGE1 VSS 30f
-cwire_mirror MIRROR VSS 40f
-cwire_tail1  TAIL1  VSS 30f
-cwire_tail2  TAIL2  VSS 30f
-cwire_zero   ZERO   VSS 70f
-cwire_out    OUT    VSS 50f
 
 .ends wb_mdoa

@@ -146,12 +146,12 @@ module wb_sequencer_tb;
 
         // Gain 10 from reset
         wake(1'b0);
-        expect_sequence(2, 3, 5, 1'b0, "gain 10");
+        expect_sequence(4, 5, 6, 1'b0, "gain 10");
         sleep("gain 10");
 
         // Gain 100 from reset
         wake(1'b1);
-        expect_sequence(16, 17, 23, 1'b1, "gain 100");
+        expect_sequence(21, 22, 27, 1'b1, "gain 100");
 
         // GAIN change once READY, restart counted from the third edge after the change
         @(negedge CLK);
@@ -162,7 +162,7 @@ module wb_sequencer_tb;
         @(posedge CLK);
         #(PERIOD / 4);
         check(G100 === 1'b0, "G100 switches with the restart");
-        expect_sequence(2, 3, 5, 1'b0, "GAIN change 100 to 10");
+        expect_sequence(4, 5, 6, 1'b0, "GAIN change 100 to 10");
 
         // GAIN change while held and while connected
         @(negedge CLK);
@@ -177,24 +177,24 @@ module wb_sequencer_tb;
         GAIN = 1'b0;
         repeat (3) @(posedge CLK);
         #(PERIOD / 4);
-        expect_sequence(2, 3, 5, 1'b0, "GAIN change while held");
+        expect_sequence(4, 5, 6, 1'b0, "GAIN change while held");
         @(negedge CLK);
         GAIN = 1'b1;
         repeat (3) @(posedge CLK);
         #(PERIOD / 4);
-        repeat (19) @(posedge CLK);
+        repeat (24) @(posedge CLK);
         #(PERIOD / 4);
-        check(PULL === 1'b0 && CONNECT === 1'b1 && READY === 1'b0, "gain 100 count at 19 connected");
+        check(PULL === 1'b0 && CONNECT === 1'b1 && READY === 1'b0, "gain 100 count at 24 connected");
         @(negedge CLK);
         GAIN = 1'b0;
         repeat (3) @(posedge CLK);
         #(PERIOD / 4);
-        expect_sequence(2, 3, 5, 1'b0, "GAIN change while connected");
+        expect_sequence(4, 5, 6, 1'b0, "GAIN change while connected");
         @(negedge CLK);
         GAIN = 1'b1;
         repeat (3) @(posedge CLK);
         #(PERIOD / 4);
-        expect_sequence(16, 17, 23, 1'b1, "GAIN change 10 to 100");
+        expect_sequence(21, 22, 27, 1'b1, "GAIN change 10 to 100");
 
         // Reset by EN while connected
         sleep("gain 100");
@@ -205,7 +205,7 @@ module wb_sequencer_tb;
 
         // Reset by BIASOK
         wake(1'b0);
-        expect_sequence(2, 3, 5, 1'b0, "gain 10 before BIASOK falls");
+        expect_sequence(4, 5, 6, 1'b0, "gain 10 before BIASOK falls");
         @(negedge CLK);
         BIASOK = 1'b0;
         #10;
@@ -217,7 +217,7 @@ module wb_sequencer_tb;
         BIASOK = 1'b1;
         repeat (2) @(posedge CLK);
         #(PERIOD / 4);
-        expect_sequence(2, 3, 5, 1'b0, "gain 10 after BIASOK returns");
+        expect_sequence(4, 5, 6, 1'b0, "gain 10 after BIASOK returns");
 
         // Clock stopped while connected
         clock_running = 1'b0;

@@ -1,0 +1,979 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# wb_mdoa.py: layout of the multi-differential op-amp wb_mdoa
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+
+class LayoutError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "npc":    (95, 20),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via1":   (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
+}
+
+TEXT = {
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+
+# ------------------------------------------------------------------------------
+# Rules and drawing sizes, in nm
+# ------------------------------------------------------------------------------
+
+CONTACTED   = 290                    # diffusion between a gate and a contact, and at a contacted end
+STACKED     = 300                    # diffusion between two gates with no contact
+HEAD        = {"n": 440, "p": 485}   # poly beyond the diffusion at a gate contact
+POLY_CUT    = {"n": 190, "p": 235}   # diffusion to the first poly contact
+ENDCAP      = 150                    # poly beyond the diffusion elsewhere
+SPINE       = 100                    # diffusion to a poly bar that joins gates
+IMPLANT     = 125                    # select implant beyond diffusion and tap
+IMPLANT_GAP = 190                    # half the least space of an implant, closed when drawn
+NPC_GAP     = 140                    # half the least space of npc, closed when drawn
+TAP         = 410                    # width of a tap strip
+STRIP       = 260                    # width of the first metal on a source or drain
+LICON       = 170
+LICON_SPACE = 170
+MCON        = 170
+MCON_SPACE  = 190
+
+# cut, lower layer, upper layer, cut size, cut space, margin inside the metal
+VIAS = {
+    "mcon": ("mcon", "li",   "met1", MCON, MCON_SPACE, 60),
+    "via1": ("via1", "met1", "met2", 150,  170,        85),
+    "via2": ("via2", "met2", "met3", 200,  200,        100),
+    "via3": ("via3", "met3", "met4", 200,  200,        100),
+}
+
+IDENTITY = db.Trans()
+FLIP_X   = db.Trans(2, True, 0, 0)    # mirror at the y axis
+FLIP_Y   = db.Trans(0, True, 0, 0)    # mirror at the x axis
+TURN     = db.Trans(2, False, 0, 0)   # half a turn about the origin
+
+
+def nm(value):
+    """Microns to database units on the 5 nm grid."""
+    return int(round(value * 200)) * 5
+
+
+def box(x1, y1, x2, y2):
+    """A box from two corners in nm."""
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def fit(low, high, size, space):
+    """Starts of as many cuts as fit between low and high, centred on the grid."""
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        raise LayoutError(f"no cut of {size} nm fits between {low} and {high}")
+    used = count * size + (count - 1) * space
+    start = low + (high - low - used) // 10 * 5
+    return [start + index * (size + space) for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+class Art:
+    """The top cell, with the layers that are merged before writing."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.active = {"n": db.Region(), "p": db.Region()}
+        self.npc = db.Region()
+
+    def index(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, name, shape, frame=IDENTITY):
+        placed = frame * shape
+        self.cell.shapes(self.index(name)).insert(placed)
+        return placed
+
+    def region(self, name, region):
+        self.cell.shapes(self.index(name)).insert(region)
+
+    def cuts(self, name, shape, size, space, frame=IDENTITY):
+        for x in fit(shape.left, shape.right, size, space):
+            for y in fit(shape.bottom, shape.top, size, space):
+                self.rect(name, box(x, y, x + size, y + size), frame)
+
+    def via(self, kind, shape, frame=IDENTITY):
+        """A cut array with both metals over the whole shape."""
+        cut, lower, upper, size, space, margin = VIAS[kind]
+        self.rect(lower, shape, frame)
+        self.rect(upper, shape, frame)
+        self.cuts(cut, shape.enlarged(-margin, -margin), size, space, frame)
+        return frame * shape
+
+    def stack(self, kinds, shape, frame=IDENTITY):
+        for kind in kinds:
+            self.via(kind, shape, frame)
+        return frame * shape
+
+    def label(self, metal, text, shape):
+        """A net name at the centre of a metal shape in the top cell."""
+        centre = shape.center()
+        self.cell.shapes(self.layout.layer(*TEXT[metal])).insert(db.Text(text, db.Trans(centre.x, centre.y)))
+
+    def tap(self, kind, shape, frame=IDENTITY, metal=False):
+        """A tap strip with its contacts and li, and mcons with first metal when asked."""
+        self.rect("tap", shape, frame)
+        self.active[kind].insert(frame * shape)
+        self.cuts("licon", shape.enlarged(-120, -120), LICON, LICON_SPACE, frame)
+        self.rect("li", shape, frame)
+        if metal:
+            self.cuts("mcon", shape.enlarged(-120, -120), MCON, MCON_SPACE, frame)
+            self.rect("met1", shape, frame)
+
+    def ring(self, kind, inner, frame=IDENTITY, metal=()):
+        """A tap ring just outside inner, with mcons and first metal on the sides named."""
+        left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
+        sides = {
+            "bottom": box(left - TAP, bottom - TAP, right + TAP, bottom),
+            "top":    box(left - TAP, top, right + TAP, top + TAP),
+            "left":   box(left - TAP, bottom, left, top),
+            "right":  box(right, bottom, right + TAP, top),
+        }
+        for side, shape in sides.items():
+            self.tap(kind, shape, frame, side in metal)
+        return {side: frame * shape for side, shape in sides.items()}
+
+
+# ------------------------------------------------------------------------------
+# Transistor rows
+# ------------------------------------------------------------------------------
+
+class Row:
+    """A row of gates on one diffusion, drawn in its own frame.
+
+    The diffusion runs from x = 0 along the row and from y = 0 to the width.
+    regions holds a net for each contacted source or drain and None where two
+    gates share uncontacted diffusion. heads puts each gate contact at the
+    bottom, at the top, or on a poly spine along the top that joins the gates.
+    """
+
+    def __init__(self, art, frame, kind, width, length, gates, regions, heads, spans=None, end=CONTACTED):
+        if len(regions) != len(gates) + 1 or len(heads) != len(gates):
+            raise LayoutError("a row needs one region more than it has gates, and a head for each gate")
+        self.art, self.frame, self.kind = art, frame, kind
+        self.width, self.length = width, length
+        self.gates, self.regions = gates, regions
+        self.spaces, self.gate_x, x = [], [], 0
+        for index, net in enumerate(regions):
+            if index in (0, len(gates)):
+                span = end
+            else:
+                span = CONTACTED if net is not None else STACKED
+            self.spaces.append((x, x + span))
+            x += span
+            if index < len(gates):
+                self.gate_x.append((x, x + length))
+                x += length
+        self.extent = x
+        self.strips, self.bars = {}, []
+
+        diffusion = box(0, 0, self.extent, width)
+        art.rect("diff", diffusion, frame)
+        art.active[kind].insert(frame * diffusion)
+        self.draw_gates(heads)
+        for index, net in enumerate(regions):
+            if net is not None:
+                self.contact(index, (spans or {}).get(index, (0, width)))
+
+    def draw_gates(self, heads):
+        width = self.width
+        reach, near = HEAD[self.kind], POLY_CUT[self.kind]
+        for (x1, x2), head in zip(self.gate_x, heads):
+            low = -reach if head == "bottom" else -ENDCAP
+            high = width + reach if head in ("top", "spine") else width + ENDCAP
+            self.art.rect("poly", box(x1, low, x2, high), self.frame)
+
+        # consecutive gates of one net and side share their contact bar
+        groups = []
+        for index, head in enumerate(heads):
+            key = (self.gates[index], head)
+            if groups and groups[-1][0] == key and (head == "spine" or index == groups[-1][1][-1] + 1):
+                groups[-1][1].append(index)
+            else:
+                groups.append((key, [index]))
+
+        for (net, head), members in groups:
+            if head == "bottom":
+                low, high = -near - LICON, -near
+            else:
+                low, high = width + near, width + near + LICON
+            left, right = self.gate_x[members[0]][0], self.gate_x[members[-1]][1]
+            if head == "spine":
+                self.art.rect("poly", box(left, width + SPINE, right, width + reach), self.frame)
+                cuts = [box(x, low, x + LICON, high) for x in fit(left + 50, right - 50, LICON, LICON_SPACE)]
+            else:
+                cuts = [box(x, low, x + LICON, high) for index in members
+                        for x in fit(self.gate_x[index][0] + 50, self.gate_x[index][1] - 50, LICON, LICON_SPACE)]
+            for cut in cuts:
+                self.art.rect("licon", cut, self.frame)
+            first, last = cuts[0].left, cuts[-1].right
+            self.art.npc.insert(self.frame * box(first - 100, low - 100, last + 100, high + 100))
+            li = box(first - 80, low, last + 80, high)
+            self.art.rect("li", li, self.frame)
+            mcons = fit(li.left, li.right, MCON, MCON_SPACE)
+            for x in mcons:
+                self.art.rect("mcon", box(x, low, x + MCON, high), self.frame)
+            bar = box(mcons[0] - 60, low - 30, mcons[-1] + MCON + 60, high + 30)
+            self.art.rect("met1", bar, self.frame)
+            self.bars.append((net, head, bar))
+
+    def contact(self, index, span):
+        x1, x2 = self.spaces[index]
+        centre = (x1 + x2) // 2
+        licons = fit(span[0] + 60, span[1] - 60, LICON, LICON_SPACE)
+        for y in licons:
+            self.art.rect("licon", box(centre - 85, y, centre + 85, y + LICON), self.frame)
+        li = box(centre - 85, licons[0] - 80, centre + 85, licons[-1] + LICON + 80)
+        self.art.rect("li", li, self.frame)
+        # mcons stay 80 nm inside the li, so that the strip ends inside the
+        # diffusion and clears the gate bars beside it
+        mcons = fit(li.bottom + 80, li.top - 80, MCON, MCON_SPACE)
+        for y in mcons:
+            self.art.rect("mcon", box(centre - 85, y, centre + 85, y + MCON), self.frame)
+        strip = box(centre - STRIP // 2, mcons[0] - 60, centre + STRIP // 2, mcons[-1] + MCON + 60)
+        self.art.rect("met1", strip, self.frame)
+        self.strips[index] = strip
+
+    def extend(self, index, y):
+        """First metal from a strip to y, in the row's frame."""
+        strip = self.strips[index]
+        self.strips[index] = box(strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
+        return self.art.rect("met1", self.strips[index], self.frame)
+
+    def tap_bus(self, index, low, high):
+        """Via1 cuts on a strip between low and high, under a second-metal bus."""
+        strip = self.strips[index]
+        if low < strip.bottom or high > strip.top:
+            raise LayoutError(f"a bus at {low} to {high} misses the strip of region {index}")
+        self.art.cuts("via1", box(strip.left + 55, low + 85, strip.right - 55, high - 85), 150, 170, self.frame)
+
+    def bar(self, net, head):
+        found = [shape for name, side, shape in self.bars if name == net and side == head]
+        if len(found) != 1:
+            raise LayoutError(f"expected one {head} bar of {net}, found {len(found)}")
+        return found[0]
+
+    def placed(self, shape):
+        return self.frame * shape
+
+
+def row_extent(count, length, regions, end=CONTACTED):
+    inner = sum(CONTACTED if net is not None else STACKED for net in regions[1:-1])
+    return 2 * end + count * length + inner
+
+
+def frame(quarters, x, y):
+    """Quarter turns counterclockwise, then a move to (x, y) in nm."""
+    return db.Trans(db.Vector(x, y)) * db.Trans(quarters, False, 0, 0)
+
+
+R0, R90 = 0, 1
+
+
+def rails(art, sides, inward=50, outward=750):
+    """First-metal rails over the sides of a tap ring, grown outward."""
+    grow = {"bottom": (outward, outward, outward, inward), "top": (outward, inward, outward, outward),
+            "left": (outward, 0, inward, 0), "right": (inward, 0, outward, 0)}
+    found = {}
+    for side, shape in sides.items():
+        left, bottom, right, top = grow[side]
+        found[side] = art.rect("met1", box(shape.left - left, shape.bottom - bottom,
+                                           shape.right + right, shape.top + top))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Kit-drawn devices
+# ------------------------------------------------------------------------------
+
+def kit_cells(art, path):
+    """The capacitor unit and the resistor that Magic drew, as cells of the layout."""
+    if not path.is_file():
+        raise LayoutError(f"{path} is missing; it is written by Magic from scripts/layout/wb_mdoa_devices.tcl")
+    source = db.Layout()
+    source.read(str(path))
+    found = {}
+    for prefix, name in (("sky130_fd_pr__cap_mim_m3_1_", "wb_mdoa_capacitor"),
+                         ("sky130_fd_pr__res_high_po_1p41_", "wb_mdoa_resistor")):
+        matches = [cell for cell in source.each_cell() if cell.name.startswith(prefix)]
+        if len(matches) != 1:
+            raise LayoutError(f"{path} holds {len(matches)} cells named {prefix}*, not one")
+        cell = art.layout.create_cell(name)
+        cell.copy_tree(matches[0])
+        found[name] = cell
+
+    # The unit keeps its plates and the contacts of its top plate. The strip
+    # that lifts its bottom plate to met4 is dropped, because the bottom plates
+    # are joined on met3 and met4 carries the top plate alone.
+    capacitor = found["wb_mdoa_capacitor"]
+    plate = db.Region(capacitor.shapes(art.index("capm")))
+    if plate.count() != 1:
+        raise LayoutError("the capacitor unit has no single capm plate")
+    for name in ("via3", "met4"):
+        shapes = capacitor.shapes(art.index(name))
+        for shape in list(shapes.each()):
+            if not plate.bbox().contains(shape.bbox().center()):
+                shapes.erase(shape)
+    capacitor.shapes(art.layout.layer(235, 4)).clear()
+    return found["wb_mdoa_capacitor"], found["wb_mdoa_resistor"], plate.bbox()
+
+
+# ------------------------------------------------------------------------------
+# Floorplan, in um
+# ------------------------------------------------------------------------------
+
+# The input array is centred on the origin. Pair 1 sits in the top left and
+# bottom right wells, pair 2 in the other two, and each well holds the two
+# halves of its pair as P P N N between dummies. Each well feeds its own tail
+# string, outside the deep n-well beyond its outer edge, so that the four
+# source legs are mirror images of one another.
+IN_WIDTH     = 22.0     # finger width of the input devices
+IN_LENGTH    = 8.0
+WELL_X       = 1.6      # half the space between the diffusions of side-by-side wells
+WELL_Y       = 2.4      # half the space between the two rows of wells
+TAIL_WIDTH   = 46.0     # width of each of the four tail strings
+TAIL_LENGTH  = 0.9
+TRACKS       = {"P1": 1.5, "N1": 0.5, "P2": -0.5, "N2": -1.5}   # gate tracks in the channel
+TRACK_HALF   = 0.35
+STUB         = 0.36
+
+# vertical third-metal wires between the blocks
+CHANNEL      = {"NBIAS": 56.6, "MIRROR": 57.8, "STAGE1": 59.0}
+CHANNEL_HALF = 0.4
+
+# mirror row above the input array
+MIRROR_WIDTH   = 24.0
+MIRROR_LENGTH  = 5.0
+MIRROR_FINGERS = 20
+CASCODE_WIDTH  = 15.0
+CASCODE_LENGTH = 1.0
+MIRROR_ORIGIN  = (-54.69, 41.70)
+
+# output stage to the right of the input array, capacitors above it
+DRIVER_WIDTH   = 50.0
+DRIVER_LENGTH  = 1.0
+DRIVER_FINGERS = 20
+HEADER_LENGTH  = 0.5
+HEADER_FINGERS = 8
+SINK_WIDTH     = 39.0
+SINK_LENGTH    = 4.0
+SINK_FINGERS   = 4
+OUTPUT_ORIGIN  = (61.36, -36.99)
+CAPACITOR_ORIGIN = (69.70, 20.20)   # lower left capm corner of the array
+CAPACITOR_GAP  = 1.6
+RESISTOR_CENTRE = (78.0, 18.0)
+STAGE1_LINE    = (17.4, 18.6)       # third-metal STAGE1 wire over the resistor
+
+
+def track(name):
+    centre = TRACKS[name]
+    return nm(centre - TRACK_HALF), nm(centre + TRACK_HALF)
+
+
+# ------------------------------------------------------------------------------
+# Input array and tails
+# ------------------------------------------------------------------------------
+
+WELL_GATES   = ["tail", "a", "a", "b", "b", "tail"]
+WELL_REGIONS = ["tail", "tail", "sa", "tail", "sb", "tail", "tail"]
+WELL_HEADS   = ["top", "bottom", "bottom", "bottom", "bottom", "top"]
+WELL_EXTENT  = row_extent(6, nm(IN_LENGTH), WELL_REGIONS)
+
+STRING_GATES   = ["nbias"] * 8
+STRING_REGIONS = ["tail"] + [None] * 7 + ["vss"]
+STRING_EXTENT  = row_extent(8, nm(TAIL_LENGTH), STRING_REGIONS)
+
+# inside each well, in the well's own frame
+W = WELL_EXTENT
+H = nm(IN_WIDTH)
+WELL_RING  = box(-300, -740, W + 300, H + 750)       # inner edge of the p-tap ring
+WELL_HOLE  = box(-960, -1400, W + 960, H + 1410)     # opening in the n-well
+WELL_COMB  = box(15, H + 150, W - 15, H + 1600)      # first-metal TAIL comb, over the dummies' bars
+BUS_A      = (2000, 6000)                            # STAGE1 bus over the diffusion
+BUS_B      = (8000, 12000)                           # MIRROR bus
+
+
+class InputArray:
+    """Four isolated wells of input devices with their tail strings and rings."""
+
+    def __init__(self, art):
+        self.art = art
+        origin = frame(R0, nm(-WELL_X) - W, nm(WELL_Y))
+        self.wells = {
+            "TL": (1, origin),
+            "TR": (2, FLIP_X * origin),
+            "BL": (2, FLIP_Y * origin),
+            "BR": (1, TURN * origin),
+        }
+        self.hole_x = nm(WELL_X) + W + 960
+        self.hole_y = nm(WELL_Y) + H + 1410
+        self.nwell_x = self.hole_x + 1500
+        self.nwell_y = self.hole_y + 1500
+        self.string_y = self.nwell_y + 500
+        self.ring_x = self.nwell_x + 400
+        self.ring_y = self.string_y + STRING_EXTENT + 300
+        self.combs, self.lines, self.stub_x = {}, {}, []
+        self.draw_wells()
+        self.draw_wells_rings()
+        self.draw_strings()
+        self.draw_gate_tracks()
+        self.draw_lines()
+        self.draw_tail_straps()
+
+    def draw_wells(self):
+        art = self.art
+        for name, (pair, place) in self.wells.items():
+            row = Row(art, place, "n", H, nm(IN_LENGTH), WELL_GATES, WELL_REGIONS, WELL_HEADS)
+            for index, net in enumerate(WELL_REGIONS):
+                if net == "tail":
+                    row.extend(index, WELL_COMB.bottom)
+            self.combs[name] = art.rect("met1", WELL_COMB, place)
+            art.ring("p", WELL_RING, place, metal=("top",))
+            row.tap_bus(2, *BUS_A)
+            row.tap_bus(4, *BUS_B)
+            self.draw_stubs(name, pair, row)
+
+    def draw_stubs(self, name, pair, row):
+        """Gate bars down or up to their tracks in the channel between the rows."""
+        art = self.art
+        for net, device in (("a", "P"), ("b", "N")):
+            bar = row.placed(row.bar(net, "bottom"))
+            low, high = track(f"{device}{pair}")
+            x = bar.left + 1000 if name in ("TL", "TR") else bar.right - 1000 - nm(STUB)
+            art.rect("met1", box(x, min(bar.bottom, low), x + nm(STUB), max(bar.top, high)))
+            art.via("via1", box(x, low, x + nm(STUB), high))
+            self.stub_x.append(x)
+
+    def draw_wells_rings(self):
+        art = self.art
+        dnwell = box(-(self.nwell_x - 400), -(self.nwell_y - 400), self.nwell_x - 400, self.nwell_y - 400)
+        art.rect("dnwell", dnwell)
+        nwell = db.Region(box(-self.nwell_x, -self.nwell_y, self.nwell_x, self.nwell_y))
+        for pair, place in self.wells.values():
+            nwell -= db.Region(place * WELL_HOLE)
+        art.region("nwell", nwell)
+
+        # n-tap ring of the deep n-well, tied to AVDD at the top centre
+        tap_x, tap_y = self.hole_x + 450, self.hole_y + 450
+        art.ring("n", box(-tap_x, -tap_y, tap_x, tap_y))
+        self.avdd_pad = box(-3000, tap_y, 3000, tap_y + TAP)
+        art.cuts("mcon", self.avdd_pad.enlarged(-120, -120), MCON, MCON_SPACE)
+        art.rect("met1", self.avdd_pad)
+        art.via("via1", self.avdd_pad)
+        art.via("via2", self.avdd_pad)
+
+        # p-tap ring on VSS outside the deep n-well and the tails
+        inner = box(-self.ring_x, -self.ring_y, self.ring_x, self.ring_y)
+        sides = art.ring("p", inner, metal=("bottom", "top", "left", "right"))
+        self.rails = rails(art, sides)
+
+    def draw_strings(self):
+        """Four tail strings of eight gates, diagonal pairs on each tail."""
+        art = self.art
+        x = -nm(WELL_X) - W // 2 - nm(TAIL_WIDTH) // 2
+        origin = frame(R90, x + nm(TAIL_WIDTH), self.string_y)
+        strings = {"TL": origin, "TR": FLIP_X * origin, "BL": FLIP_Y * origin, "BR": TURN * origin}
+        spans = {0: (0, nm(TAIL_WIDTH) - 450), 8: (0, nm(TAIL_WIDTH) - 450)}
+        self.nbias_pads = {}
+        for name, place in strings.items():
+            row = Row(art, place, "n", nm(TAIL_WIDTH), nm(TAIL_LENGTH), STRING_GATES, STRING_REGIONS,
+                      ["spine"] * 8, spans)
+            comb = self.combs[name]
+            drain = row.placed(row.strips[0])
+            # The wide leg starts 0.3 um inside the comb, so that the drains
+            # beside the comb keep the spacing of wide metal.
+            if drain.center().y > 0:
+                leg = box(drain.left, comb.bottom + 300, drain.right, drain.top)
+            else:
+                leg = box(drain.left, drain.bottom, drain.right, comb.top - 300)
+            art.rect("met1", leg)
+            source = row.placed(row.strips[8])
+            rail = self.rails["top" if source.center().y > 0 else "bottom"]
+            art.rect("met1", box(source.left, min(source.bottom, rail.bottom + 100), source.right,
+                                 max(source.top, rail.top - 100)))
+            spine = row.placed(row.bar("nbias", "spine"))
+            middle = spine.center().y
+            pad = box(spine.left - 50, middle - 700, spine.right + 50, middle + 700)
+            art.rect("met1", pad)
+            self.nbias_pads[name] = art.via("via1", pad)
+
+    def draw_gate_tracks(self):
+        art = self.art
+        left = -(self.ring_x + TAP + 750) - 400
+        right = max(self.stub_x) + nm(STUB) + 200
+        self.tracks = {}
+        for name in TRACKS:
+            low, high = track(name)
+            self.tracks[name] = art.rect("met2", box(left, low, right, high))
+
+    def draw_tail_straps(self):
+        """Each tail joined across its diagonal, TAIL1 round the left side and TAIL2 round the right.
+
+        The straps carry only the difference of the two halves' currents. The
+        bottom runs cross under the array at two heights, so the top jogs are
+        set at the same two heights, which keeps the risers of equal length.
+        """
+        art = self.art
+        side = self.hole_x + 200
+        outer = W + nm(WELL_X)
+        inner = nm(WELL_X)
+        for upper, lower, sign, run in (("TL", "BR", -1, (50, 600)), ("TR", "BL", 1, (850, 1400))):
+            top, bottom = self.combs[upper], self.combs[lower]
+            x = sign * side
+            jog = box(x + sign * 400, top.bottom + run[0], sign * (outer - 3500), top.bottom + run[1])
+            art.rect("met2", jog)
+            art.via("via1", box(sign * (outer - 2000), jog.bottom, sign * (outer - 3500), jog.top))
+            art.via("via2", box(x - 400, jog.bottom, x + 400, jog.top))
+            low, high = bottom.bottom + run[0], bottom.bottom + run[1]
+            art.rect("met3", box(x - 400, low, x + 400, jog.top))
+            art.via("via2", box(x - 400, low, x + 400, high))
+            art.rect("met2", box(x + sign * 400, low, -sign * (inner + 1900), high))
+            art.via("via1", box(-sign * (inner + 400), low, -sign * (inner + 1900), high))
+
+    def draw_lines(self):
+        """Second-metal STAGE1, MIRROR and NBIAS lines out to the channel."""
+        art = self.art
+        start = -nm(WELL_X) - W + 100
+        for sign in (1, -1):
+            for net, (low, high) in (("STAGE1", BUS_A), ("MIRROR", BUS_B)):
+                y1, y2 = sign * (nm(WELL_Y) + low), sign * (nm(WELL_Y) + high)
+                end = nm(CHANNEL[net] + CHANNEL_HALF)
+                self.lines[net, sign] = art.rect("met2", box(start, y1, end, y2))
+            pads = [pad for pad in self.nbias_pads.values() if (pad.center().y > 0) == (sign > 0)]
+            low, high = pads[0].bottom, pads[0].top
+            end = nm(CHANNEL["NBIAS"] + CHANNEL_HALF)
+            self.lines["NBIAS", sign] = art.rect("met2", box(min(pad.left for pad in pads), low, end, high))
+
+
+# ------------------------------------------------------------------------------
+# Mirror and cascodes
+# ------------------------------------------------------------------------------
+
+# Twenty fingers in the order A B B A repeated, A for xmirror1 and B for
+# xmirror2, with each drain shared by two fingers of one device. The cascode
+# islands follow in the order xcas1 xcas2 xcas2 xcas1, then the pull-up.
+MIRROR_REGIONS = ["avdd" if index % 2 else ("c1" if index // 2 % 2 == 0 else "c2")
+                  for index in range(MIRROR_FINGERS + 1)]
+MIRROR_EXTENT  = row_extent(MIRROR_FINGERS, nm(MIRROR_LENGTH), MIRROR_REGIONS)
+CASCODE_NETS   = [("c1", "mirror"), ("c2", "stage1"), ("c2", "stage1"), ("c1", "mirror")]
+CASCODE_EXTENT = row_extent(2, nm(CASCODE_LENGTH), ["c1", "mirror", "c1"])
+PULLUP_END     = 450
+PULLUP_Y       = 16500
+MIRROR_BUSES   = {"c1": (800, 3800), "c2": (4400, 7400), "mirror": (8000, 11000), "stage1": (11600, 14400)}
+MIRROR_TOP     = nm(MIRROR_WIDTH) + 300      # inner edge of the top of the n-tap ring
+
+
+class Mirror:
+    """The mirror row, the cascode islands and the pull-up in one n-well."""
+
+    def __init__(self, art):
+        self.art = art
+        self.place = frame(R0, nm(MIRROR_ORIGIN[0]), nm(MIRROR_ORIGIN[1]))
+        self.draw()
+
+    def at(self, x, y=0):
+        return self.place * frame(R0, x, y)
+
+    def draw(self):
+        art = self.art
+        mirror = Row(art, self.place, "p", nm(MIRROR_WIDTH), nm(MIRROR_LENGTH), ["mirror"] * MIRROR_FINGERS,
+                     MIRROR_REGIONS, ["bottom"] * MIRROR_FINGERS)
+        x = MIRROR_EXTENT + 800
+        islands = []
+        for source, drain in CASCODE_NETS:
+            islands.append(Row(art, self.at(x), "p", nm(CASCODE_WIDTH), nm(CASCODE_LENGTH), ["pcas", "pcas"],
+                               [source, drain, source], ["top", "top"]))
+            x += CASCODE_EXTENT + 600
+        x += 200
+        pullup = Row(art, self.at(x, PULLUP_Y), "p", 1000, 500, ["pdn_n"], ["stage1", "avdd"], ["bottom"],
+                     end=PULLUP_END)
+        right = x + 2 * PULLUP_END + 500
+
+        # n-well and its tap ring, first metal all round on AVDD
+        art.rect("nwell", box(-960, -1400, right + 960, MIRROR_TOP + 660), self.place)
+        sides = art.ring("n", box(-300, -740, right + 300, MIRROR_TOP), self.place,
+                         metal=("bottom", "top", "left", "right"))
+        self.sides = sides
+        self.rails = rails(art, {side: shape for side, shape in sides.items() if side != "bottom"})
+        self.rails["bottom"] = rails(art, {"bottom": sides["bottom"]}, outward=100)["bottom"]
+        for index, net in enumerate(MIRROR_REGIONS):
+            if net == "avdd":
+                mirror.extend(index, MIRROR_TOP)
+        pullup.extend(1, MIRROR_TOP - PULLUP_Y)
+
+        # MIRROR gates, joined to the drains of xcas1
+        bar = mirror.placed(mirror.bar("mirror", "bottom"))
+        for island in (islands[0], islands[3]):
+            island.extend(1, -390)
+        end = islands[3].placed(islands[3].strips[1])
+        art.rect("met1", box(bar.left, bar.bottom, end.right, bar.top))
+
+        # PCAS gates, joined over the islands and taken up on met2
+        bars = [island.placed(island.bar("pcas", "top")) for island in islands]
+        art.rect("met1", box(bars[0].left, bars[0].bottom, bars[-1].right, bars[0].top))
+        gate = islands[1].gate_x[0]
+        top = islands[1].bar("pcas", "top").top
+        pad = islands[1].placed(box(gate[0] + 200, nm(CASCODE_WIDTH) - 200, gate[1] - 200, top))
+        art.rect("met1", pad)
+        art.via("via1", pad)
+        self.pcas = art.rect("met2", box(pad.left, pad.bottom, pad.right, self.rails["top"].top))
+
+        # PDN_N gate of the pull-up, out to the right on met2
+        gate = pullup.placed(pullup.bar("pdn_n", "bottom"))
+        pad = box(gate.left - 20, gate.bottom - 250, gate.right + 20, gate.top)
+        art.rect("met1", pad)
+        self.pdn_n = art.via("via1", pad)
+
+        # second-metal buses over the rows
+        self.buses = {}
+        pullup.extend(0, MIRROR_BUSES["stage1"][0] - PULLUP_Y)
+        members = {"c1": [(mirror, index) for index, net in enumerate(MIRROR_REGIONS) if net == "c1"],
+                   "c2": [(mirror, index) for index, net in enumerate(MIRROR_REGIONS) if net == "c2"],
+                   "mirror": [], "stage1": []}
+        for island, (source, drain) in zip(islands, CASCODE_NETS):
+            members[source] += [(island, 0), (island, 2)]
+            members[drain].append((island, 1))
+        for net, (low, high) in MIRROR_BUSES.items():
+            strips = []
+            for row, index in members[net]:
+                offset = row.frame.disp.y - self.place.disp.y
+                row.tap_bus(index, low - offset, high - offset)
+                strips.append(row.placed(row.strips[index]))
+            if net == "stage1":
+                strips.append(pullup.placed(pullup.strips[0]))
+                pullup.tap_bus(0, low - PULLUP_Y, high - PULLUP_Y)
+            left = min(strip.left for strip in strips)
+            right = max(strip.right for strip in strips)
+            if net in ("mirror", "stage1"):
+                left = min(left, nm(CHANNEL[net.upper()] - CHANNEL_HALF))
+            shape = box(left, self.place.disp.y + low, right, self.place.disp.y + high)
+            self.buses[net] = art.rect("met2", shape)
+
+
+# ------------------------------------------------------------------------------
+# Output stage
+# ------------------------------------------------------------------------------
+
+SINK_REGIONS   = ["vss", "out", "vss", "out", "vss"]
+DRIVER_REGIONS = ["head" if index % 2 == 0 else "out" for index in range(DRIVER_FINGERS + 1)]
+HEADER_REGIONS = ["head" if index % 2 == 0 else "avdd" for index in range(HEADER_FINGERS + 1)]
+SINK_X, SINK_Y = 300, 11000
+SINK_EXTENT    = row_extent(SINK_FINGERS, nm(SINK_LENGTH), SINK_REGIONS)
+DRIVER_X       = 19820
+DRIVER_EXTENT  = row_extent(DRIVER_FINGERS, nm(DRIVER_LENGTH), DRIVER_REGIONS)
+SPLIT_X        = DRIVER_X + DRIVER_EXTENT + 300    # n-tap strip between driver and header
+HEADER_X       = SPLIT_X + TAP + 300
+HEADER_EXTENT  = row_extent(HEADER_FINGERS, nm(HEADER_LENGTH), HEADER_REGIONS)
+OUTPUT_TOP     = nm(DRIVER_WIDTH) + 750          # inner edge of the top of the n-tap ring
+OUTPUT_BUSES   = {"head": (1000, 24000), "out": (26000, 49000)}
+STAGE1_GATES   = (1, 5)                          # driver gates that carry the STAGE1 stubs
+
+
+class OutputStage:
+    """Sink, driver and header inside a p-tap ring on VSS."""
+
+    def __init__(self, art):
+        self.art = art
+        self.place = frame(R0, nm(OUTPUT_ORIGIN[0]), nm(OUTPUT_ORIGIN[1]))
+        self.draw()
+
+    def at(self, x, y=0):
+        return self.place * frame(R0, x, y)
+
+    def draw(self):
+        art = self.art
+        width = nm(DRIVER_WIDTH)
+        sink = Row(art, self.at(SINK_X, SINK_Y), "n", nm(SINK_WIDTH), nm(SINK_LENGTH), ["nbias"] * SINK_FINGERS,
+                   SINK_REGIONS, ["bottom"] * SINK_FINGERS)
+        driver = Row(art, self.at(DRIVER_X), "p", width, nm(DRIVER_LENGTH), ["stage1"] * DRIVER_FINGERS,
+                     DRIVER_REGIONS, ["top"] * DRIVER_FINGERS)
+        header = Row(art, self.at(HEADER_X), "p", width, nm(HEADER_LENGTH), ["pdn"] * HEADER_FINGERS,
+                     HEADER_REGIONS, ["bottom"] * HEADER_FINGERS)
+        right = HEADER_X + HEADER_EXTENT + 300
+        separator = SINK_X + SINK_EXTENT + 300
+
+        # n-well with its tap ring, AVDD rail along the top
+        art.rect("nwell", box(separator + TAP + 400, -1400, right + TAP + 250, OUTPUT_TOP + 660), self.place)
+        art.ring("n", box(separator + TAP + 400 + 250 + TAP, -740, right, OUTPUT_TOP), self.place, metal=("top",))
+        self.avdd = art.rect("met1", box(separator + TAP + 650, OUTPUT_TOP - 50, right + TAP, OUTPUT_TOP + 750),
+                             self.place)
+        for index, net in enumerate(HEADER_REGIONS):
+            if net == "avdd":
+                header.extend(index, OUTPUT_TOP - 50)
+
+        # The middle of the driver is more than 15 um from the ring, so a tap
+        # strip between driver and header keeps it within latch-up reach.
+        art.tap("n", box(SPLIT_X, -740, SPLIT_X + TAP, OUTPUT_TOP), self.place)
+
+        # p-tap ring and the strip between sink and n-well, all on VSS
+        ring_right = right + TAP + 650
+        ring_top = OUTPUT_TOP + 1060
+        sides = art.ring("p", box(0, -1800, ring_right, ring_top), self.place, metal=("bottom", "top", "left", "right"))
+        self.rails = rails(art, sides)
+        art.tap("p", box(separator, -1800, separator + TAP, ring_top), self.place, metal=True)
+        for index, net in enumerate(SINK_REGIONS):
+            if net == "vss":
+                sink.extend(index, ring_top + 50 - SINK_Y)
+
+        # HEAD and OUT buses
+        self.buses = {}
+        for net, (low, high) in OUTPUT_BUSES.items():
+            strips = []
+            for row, regions, offset in ((sink, SINK_REGIONS, SINK_Y), (driver, DRIVER_REGIONS, 0),
+                                         (header, HEADER_REGIONS, 0)):
+                for index, region in enumerate(regions):
+                    if region == net:
+                        row.tap_bus(index, low - offset, high - offset)
+                        strips.append(row.placed(row.strips[index]))
+            shape = box(min(strip.left for strip in strips), low, max(strip.right for strip in strips), high)
+            self.buses[net] = art.rect("met2", box(shape.left, self.place.disp.y + low, shape.right,
+                                                   self.place.disp.y + high))
+
+        # STAGE1 pads on the driver's gate bar
+        self.stage1 = []
+        for index in STAGE1_GATES:
+            x1, x2 = driver.gate_x[index]
+            pad = driver.placed(box(x1 + 200, width - 400, x2 - 200, driver.bar("stage1", "top").top))
+            art.rect("met1", pad)
+            self.stage1.append(art.via("via1", pad))
+
+        # PDN under the header, NBIAS under the sink
+        bar = header.placed(header.bar("pdn", "bottom"))
+        pad = box(bar.right - 600, bar.top - 540, bar.right, bar.top)
+        art.rect("met1", pad)
+        self.pdn = art.via("via1", pad)
+        x1, x2 = sink.gate_x[0]
+        pad = sink.placed(box(x1 + 200, -700, x1 + 900, -160))
+        art.rect("met1", pad)
+        self.nbias = art.via("via1", pad)
+
+
+# ------------------------------------------------------------------------------
+# Compensation
+# ------------------------------------------------------------------------------
+
+class Compensation:
+    """Four Miller capacitor units in a square and the zero resistor below it."""
+
+    def __init__(self, art, capacitor, resistor, plate):
+        self.art = art
+        x0, y0 = nm(CAPACITOR_ORIGIN[0]), nm(CAPACITOR_ORIGIN[1])
+        pitch = plate.width() + nm(CAPACITOR_GAP)
+        bottoms = db.Region()
+        self.plates = []
+        for column in range(2):
+            for line in range(2):
+                x, y = x0 + column * pitch, y0 + line * pitch
+                move = db.Trans(db.Vector(x - plate.left, y - plate.bottom))
+                art.cell.insert(db.CellInstArray(capacitor.cell_index(), move))
+                bottoms += db.Region(capacitor.shapes(art.index("met3"))).transformed(move)
+                self.plates.append(box(x, y, x + plate.width(), y + plate.height()))
+        self.bottom = art.rect("met3", bottoms.bbox())
+
+        # top plates joined across the gaps
+        inset = 195
+        for line in range(2):
+            y = self.plates[line].center().y
+            art.rect("met4", box(self.plates[line].right - inset - 500, y - 3000,
+                                 self.plates[2 + line].left + inset + 500, y + 3000))
+        for column in range(2):
+            x = self.plates[2 * column].center().x
+            art.rect("met4", box(x - 3000, self.plates[2 * column].top - inset - 500,
+                                 x + 3000, self.plates[2 * column + 1].bottom + inset + 500))
+
+        # resistor along x, STAGE1 at its left end and ZERO at its right
+        centre = db.Vector(nm(RESISTOR_CENTRE[0]), nm(RESISTOR_CENTRE[1]))
+        turn = db.Trans(centre) * db.Trans(1, False, 0, 0)
+        art.cell.insert(db.CellInstArray(resistor.cell_index(), turn))
+        ends = sorted((turn * shape.bbox() for shape in resistor.shapes(art.index("met1")).each()),
+                      key=lambda shape: shape.left)
+        if len(ends) != 2:
+            raise LayoutError("the resistor cell has no two first-metal ends")
+        low, high = nm(STAGE1_LINE[0]), nm(STAGE1_LINE[1])
+        self.stage1_end = art.stack(("via1", "via2"), box(ends[0].left, low, ends[0].right, high))
+        self.zero_end = art.stack(("via1", "via2", "via3"), box(ends[1].left, low, ends[1].right, high))
+        self.zero = art.rect("met4", box(ends[1].left, low, ends[1].right, self.plates[0].bottom + inset + 1000))
+
+
+# ------------------------------------------------------------------------------
+# Wiring between the blocks
+# ------------------------------------------------------------------------------
+
+AVDD_LINK = (108.0, 111.0, 35.0, 38.0, 64.0, 67.0)   # riser x, run y, drop x of the output stage feed
+OUT_RISER = (97.0, 103.0)
+
+
+def channel(name, low, high):
+    centre = nm(CHANNEL[name])
+    half = nm(CHANNEL_HALF)
+    return box(centre - half, low, centre + half, high)
+
+
+def wire(art, inputs, mirror, output, compensation):
+    wires = {}
+
+    # NBIAS from the tail strings to the sink
+    pad = output.nbias
+    line = art.rect("met2", box(nm(CHANNEL["NBIAS"] - CHANNEL_HALF), pad.bottom, pad.right, pad.top))
+    wires["NBIAS"] = art.rect("met3", channel("NBIAS", min(line.bottom, inputs.lines["NBIAS", -1].bottom),
+                                              inputs.lines["NBIAS", 1].top))
+    for shape in (line, inputs.lines["NBIAS", 1], inputs.lines["NBIAS", -1]):
+        art.via("via2", wires["NBIAS"] & shape)
+
+    # MIRROR and STAGE1 from the input array up to the cascodes
+    for net, bus in (("MIRROR", "mirror"), ("STAGE1", "stage1")):
+        target = mirror.buses[bus]
+        wires[net] = art.rect("met3", channel(net, inputs.lines[net, -1].bottom, target.top))
+        for shape in (inputs.lines[net, 1], inputs.lines[net, -1], target):
+            art.via("via2", wires[net] & shape)
+
+    # STAGE1 on to the resistor and the driver gates
+    low, high = nm(STAGE1_LINE[0]), nm(STAGE1_LINE[1])
+    art.rect("met3", box(wires["STAGE1"].left, low, compensation.zero_end.left - 450, high))
+    for pad in output.stage1:
+        art.rect("met2", box(pad.left, pad.bottom, pad.right, high))
+        art.via("via2", box(pad.left, low, pad.right, high))
+
+    # OUT from the output stage up to the bottom plates
+    out = output.buses["out"]
+    riser = art.rect("met3", box(nm(OUT_RISER[0]), out.bottom, nm(OUT_RISER[1]), compensation.bottom.bottom + 1000))
+    art.via("via2", riser & out)
+
+    # AVDD: the deep n-well ring and the output stage fed from the mirror's ring
+    strip = mirror.sides["bottom"]
+    tie = art.rect("met3", box(-1000, inputs.avdd_pad.bottom, 1000, strip.top))
+    art.stack(("via1", "via2"), box(-1000, strip.bottom, 1000, strip.top))
+    x1, x2, y1, y2, x3, x4 = (nm(value) for value in AVDD_LINK)
+    rail = output.avdd
+    art.via("via1", box(x1, rail.bottom + 100, x2, rail.top - 100))
+    art.rect("met2", box(x1, rail.bottom + 100, x2, y2))
+    art.rect("met2", box(x3, y1, x2, y2))
+    art.rect("met2", box(x3, y1, x4, strip.top))
+    art.via("via1", box(x3, strip.bottom, x4, strip.top))
+
+    # VSS: the rings of the input array and of the output stage
+    art.rect("met1", box(inputs.rails["right"].left, inputs.rails["bottom"].bottom,
+                         output.rails["left"].right, inputs.rails["bottom"].top))
+
+    # PDN and PDN_N out to the right edge
+    edge = compensation.bottom.right
+    wires["PDN"] = art.rect("met2", box(output.pdn.left, output.pdn.bottom, edge, output.pdn.top))
+    wires["PDN_N"] = art.rect("met2", box(mirror.pdn_n.left, mirror.pdn_n.bottom, edge, mirror.pdn_n.top))
+    return wires
+
+
+def label(art, inputs, mirror, output, compensation, wires):
+    """Ports, and the internal nets that tell matched devices apart."""
+    edge = wires["PDN"].right
+    names = [
+        ("met1", "AVDD",     mirror.rails["top"]),
+        ("met1", "VSS",      inputs.rails["left"]),
+        ("met2", "OUT",      output.buses["out"]),
+        ("met3", "NBIAS",    wires["NBIAS"]),
+        ("met2", "PCAS",     box(mirror.pcas.left, mirror.pcas.top - 600, mirror.pcas.right, mirror.pcas.top)),
+        ("met2", "PDN",      box(edge - 1000, wires["PDN"].bottom, edge, wires["PDN"].top)),
+        ("met2", "PDN_N",    box(edge - 1000, wires["PDN_N"].bottom, edge, wires["PDN_N"].top)),
+        ("met1", "TAIL1",    inputs.combs["TL"]),
+        ("met1", "TAIL2",    inputs.combs["TR"]),
+        ("met3", "MIRROR",   wires["MIRROR"]),
+        ("met3", "STAGE1",   wires["STAGE1"]),
+        ("met2", "CASCODE1", mirror.buses["c1"]),
+        ("met2", "CASCODE2", mirror.buses["c2"]),
+        ("met2", "HEAD",     output.buses["head"]),
+        ("met4", "ZERO",     compensation.zero),
+    ]
+    for name, shape in inputs.tracks.items():
+        names.append(("met2", name, box(shape.left, shape.bottom, shape.left + 1000, shape.top)))
+    for metal, text, shape in names:
+        art.label(metal, text, shape)
+
+
+# ------------------------------------------------------------------------------
+# Implants and output
+# ------------------------------------------------------------------------------
+
+def finish(art):
+    """Select implants and npc from what was drawn, closed over small gaps."""
+    grown = {}
+    for kind, layer in (("n", "nsdm"), ("p", "psdm")):
+        grown[kind] = art.active[kind].merged().sized(IMPLANT).sized(IMPLANT_GAP).sized(-IMPLANT_GAP)
+        art.region(layer, grown[kind])
+    clash = grown["n"] & grown["p"]
+    if not clash.is_empty():
+        raise LayoutError(f"n and p implants overlap at {clash.bbox().to_dtype(0.001)}")
+    art.region("npc", art.npc.merged().sized(NPC_GAP).sized(-NPC_GAP))
+
+
+def build(devices):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("wb_mdoa")
+    art = Art(layout, top)
+    capacitor, resistor, plate = kit_cells(art, devices)
+    inputs = InputArray(art)
+    mirror = Mirror(art)
+    output = OutputStage(art)
+    compensation = Compensation(art, capacitor, resistor, plate)
+    wires = wire(art, inputs, mirror, output, compensation)
+    label(art, inputs, mirror, output, compensation, wires)
+    finish(art)
+    return layout
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the layout of wb_mdoa.")
+    parser.add_argument("devices", type=Path, help="GDS of the kit-drawn capacitor unit and resistor")
+    parser.add_argument("output", type=Path, help="GDS to write")
+    args = parser.parse_args()
+    try:
+        layout = build(args.devices)
+    except LayoutError as error:
+        print(f"wb_mdoa.py: {error}", file=sys.stderr)
+        return 1
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.output), options)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -21,41 +21,97 @@ With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd + E_A - E_B) / bet
 
 ## 2 Results
 
-Every figure below comes from the schematic netlists of the blocks (with junction areas and estimated wire capacitance) and the kit's transistor netlist of the synthesised sequencer. None comes from an extracted layout or from the model, which are not built yet. Each figure was made by `signoff sim signoff/wetbridge.toml BENCH --corner C` on the bench named in the figure column, with `--samples 30` for mismatch rows and `--at vdd=1.71` for the swing rows, on the sources of this commit. The worst corner is the worse of ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) against the limit. The same rows are judged by `signoff run` in CI, where the mismatch rows without a corner list (drift and the two gain-mismatch rows) run at tt alone, so their ss and ff figures below come only from `signoff sim`.
+Every figure below was made by ngspice 45 on the kit's models. Two runs on the circuits, benches and sequencer netlist of this commit fill the table:
 
-| Row | Figure | Limit | tt | Worst corner | Note |
-|-----|--------|-------|----|--------------|------|
-| function_typ | wakeup.ready_error_pct | -2 to 2 % | -0.65 | - | tt only |
-| function | wakeup.ready_error_pct | -2 to 2 % | -0.65 | -0.73 (ss) |  |
-| gain_error_g10 | gain.error_g10_pct | -1 to 1 % | -0.013 | -0.140 (ss) | extracted row, judged on the schematic |
-| gain_error_g100 | gain.error_g100_pct | -2 to 2 % | -0.518 | -0.593 (ss) | extracted row, judged on the schematic |
-| offset | offset.input_offset_mv | -1.5 to 1.5 mV | 0.586 (sigma 0.288) | 0.594 (ss) | worst of 30 samples |
-| swing_high | swing.out_high_v | 1.55 V or more | 1.586 | 1.571 (ff) | at 1.71 V |
-| swing_low | swing.out_low_v | 0.25 V or less | 0.185 | 0.219 (ff) | at 1.71 V |
-| cmrr | cmrr.cmrr_db | 66 dB or more | 92.8 | 91.9 (ss) | worst of 30 samples |
-| wakeup | wakeup.settle_us | 40 us or less | 21.15 | 21.62 (ss) | extracted row, judged on the schematic |
-| noise | noise.input_nv_per_rthz | 80 nV/rtHz or less | 56.6 | 60.1 (ff) | from .noise |
-| supply_active | supply.active_ua | 450 uA or less | 377.4 | - | tt only |
-| supply_off | supply.off_na | 200 nA or less | - | 5.77 (ff) | ff only |
-| sequencer_leakage | supply.sequencer_leak_na | reported | 0.70 | 6.11 (ff) | stretch, clock stopped |
-| stability_outer | stability.pm_outer_deg | 45 deg or more | 73.1 | 70.9 (ff) |  |
-| stability_inner | stability.pm_inner_deg | 45 deg or more | 74.0 | 68.8 (ff) |  |
-| startup_enable | startup.enable_us | 10 us or less | 1.44 | 1.64 (ss) |  |
-| startup_ramp | startup.ramp_us | 10 us or less | 0 | 0.79 (ss) | 0 where the current is in its band before AVDD reaches 90 % |
-| model_wakeup | model.wakeup_error_pct | -15 to 15 % | not built | not built | pending |
-| model_average_current | model.average_current_ua | reported | not built | not built | stretch, pending |
-| sequencer_bench | sequencer.failures | 0 | not built | - | pending |
-| sequencer_reset | sequencer.reset_unknowns | 0 | not built | - | pending |
-| flow_setup | flow.setup_slack_ns | 0 ns or more | not built | - | pending |
-| flow_hold | flow.hold_slack_ns | 0 ns or more | not built | - | pending |
-| flow_drc | flow.drc_violations | 0 | not built | - | pending |
-| drift | drift.offset_drift_uv_per_c | -5 to 5 uV/C | 0.067 | 0.083 (ss) | stretch, worst of 30 samples |
-| wakeup_g10 | wakeup_g10.settle_us | 20 us or less | 4.95 | 5.03 (ss) | stretch |
-| ready_settled | ready.worst_margin_us | 0 us or more | 1.55 | 1.47 (ss) | project row, five whole-IP cases |
-| ready_settled_g100 | wakeup.ready_margin_us | 0 us or more | 3.36 | 2.88 (ss) | project row |
-| ready_settled_g10 | wakeup_g10.ready_margin_us | 0 us or more | 1.55 | 1.47 (ss) | project row |
-| gain_mismatch_g10 | gain.error_g10_pct | -1 to 1 % | -0.401 | -0.593 (ss) | project stretch row, worst of 30 samples |
-| gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | -1.373 | -1.514 (ss) | project stretch row, worst of 30 samples |
+- extracted: `signoff run signoff/wetbridge.toml` (the CI job; logs in `build/signoff/wetbridge`), where both op-amps are wb_mdoa as Magic extracts it (capacitance only) from `build/layout/wb_mdoa.gds`, and every other block and the kit cells of the sequencer are their SPICE netlists. signoff labels these figures "schematic" in its own table because the top level is not drawn.
+- schematic: `signoff sim signoff/wetbridge.toml gain offset swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready --schematic --out build/signoff/schematic`, the same benches with wb_mdoa from `spice/wb_mdoa.spice`.
+
+Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) unless the specification names fewer; the mismatch rows without a corner list (drift and the two gain-mismatch rows) run at tt alone. The worst corner is the value with the least margin to the limit, with the corner (and sample or setting) that gave it; a row with no limit shows its range. The change is extracted minus schematic; mismatch samples are drawn apart in the two netlists, so where a worst value is a sample the change is that of its margin to the limit (positive where the extracted netlist has more margin). The table is written by `scripts/results_table.py` (`make results-table`) from the two runs' `spec/values.csv`; do not edit it by hand.
+
+<!-- results table: begin, written by scripts/results_table.py -->
+| Row | Figure | Limit | tt, schematic | tt, extracted | change | worst, schematic | worst, extracted | change |
+|-----|--------|-------|---------------|---------------|--------|------------------|------------------|--------|
+| function_typ | wakeup.ready_error_pct | -2 to 2 % | -0.6601 (tt) | -0.6645 (tt) | -0.00438 | -0.6601 (tt) | -0.6645 (tt) | -0.00438 |
+| function | wakeup.ready_error_pct | -2 to 2 % | -0.6601 (tt) | -0.6645 (tt) | -0.00438 | -0.7989 (ss) | -0.8029 (ss) | -0.00398 |
+| gain_error_g10 | gain.error_g10_pct | -1 to 1 % | -0.02142 (tt) | -0.02099 (tt) | +0.000423 | -0.1733 (ss) | -0.1711 (ss) | +0.00221 |
+| gain_error_g100 | gain.error_g100_pct | -2 to 2 % | -0.5369 (tt) | -0.5368 (tt) | +0.000105 | -0.6622 (ss) | -0.6601 (ss) | +0.00208 |
+| offset | offset.input_offset_mv | -1.5 to 1.5 mV | -0.7078 (tt sample 6) | -0.6567 (tt sample 22) | margin +0.0511 | -0.715 (ss sample 6) | -0.6622 (ss sample 22) | margin +0.0528 |
+| swing_high | swing.out_high_v | 1.55 V or more | 1.58 (tt vdd=1.71) | 1.58 (tt vdd=1.71) | +2e-05 | 1.565 (ff vdd=1.71) | 1.566 (ff vdd=1.71) | +2e-05 |
+| swing_low | swing.out_low_v | 0.25 V or less | 0.1852 (tt vdd=1.71) | 0.1852 (tt vdd=1.71) | -1.6e-05 | 0.2198 (ff vdd=1.71) | 0.2198 (ff vdd=1.71) | -1.8e-05 |
+| cmrr | cmrr.cmrr_db | 66 dB or more | 97.69 (tt sample 27) | 100.9 (tt sample 26) | margin +3.21 | 96.63 (ss sample 10) | 98.63 (ss sample 26) | margin +2 |
+| wakeup | wakeup.settle_us | 40 us or less | 26.27 (tt) | 26.39 (tt) | +0.121 | 26.72 (ss) | 26.92 (ss) | +0.193 |
+| noise | noise.input_nv_per_rthz | 80 nV/rtHz or less | 56.59 (tt) | 56.63 (tt) | +0.0442 | 60.04 (ff) | 60.04 (ff) | +0.0039 |
+| supply_active | supply.active_ua | 450 uA or less | 373 (tt) | 372.4 (tt) | -0.616 | 373 (tt) | 372.4 (tt) | -0.616 |
+| supply_off | supply.off_na | 200 nA or less | - | - | - | 10.91 (ff) | 11.73 (ff) | +0.824 |
+| sequencer_leakage | supply.sequencer_leak_na | reported | - | - | - | 5.913 | 5.913 | - |
+| stability_outer | stability.pm_outer_deg | 45 deg or more | 75.48 (tt) | 75.71 (tt) | +0.237 | 73.45 (ff) | 73.81 (ff) | +0.359 |
+| stability_inner | stability.pm_inner_deg | 45 deg or more | 68.45 (tt) | 68.76 (tt) | +0.309 | 63.59 (ff) | 64.05 (ff) | +0.46 |
+| startup_enable | startup.enable_us | 10 us or less | 2.141 (tt) | 2.489 (tt) | +0.348 | 2.987 (ss) | 3.202 (ss) | +0.215 |
+| startup_ramp | startup.ramp_us | 10 us or less | 0 (tt) | 0 (tt) | +0 | 1.153 (ss) | 1.245 (ss) | +0.092 |
+| model_wakeup | model.wakeup_error_pct | -15 to 15 % | not built | not built | - | - | - | - |
+| model_average_current | model.average_current_ua | reported | not built | not built | - | - | - | - |
+| sequencer_bench | sequencer.failures | 0 or less | not built | not built | - | - | - | - |
+| sequencer_reset | sequencer.reset_unknowns | 0 or less | not built | not built | - | - | - | - |
+| flow_setup | flow.setup_slack_ns | 0 ns or more | not built | not built | - | - | - | - |
+| flow_hold | flow.hold_slack_ns | 0 ns or more | not built | not built | - | - | - | - |
+| flow_drc | flow.drc_violations | 0 or less | not built | not built | - | - | - | - |
+| drift | drift.offset_drift_uv_per_c | -5 to 5 uV/C | 0.04806 (tt sample 18) | 0.05068 (tt sample 18) | margin -0.00262 | 0.04806 (tt sample 18) | 0.05068 (tt sample 18) | margin -0.00262 |
+| wakeup_g10 | wakeup_g10.settle_us | 20 us or less | 6.991 (tt) | 7.012 (tt) | +0.0209 | 7.058 (ss) | 7.077 (ss) | +0.0185 |
+| ready_settled | ready.worst_margin_us | 0 us or more | 0.5123 (tt ready_case=4) | 0.4915 (tt ready_case=4) | -0.0208 | 0.4452 (ss ready_case=4) | 0.4263 (ss ready_case=4) | -0.019 |
+| ready_settled_g100 | wakeup.ready_margin_us | 0 us or more | 2.236 (tt) | 2.114 (tt) | -0.121 | 1.779 (ss) | 1.586 (ss) | -0.193 |
+| ready_settled_g10 | wakeup_g10.ready_margin_us | 0 us or more | 0.5123 (tt) | 0.4914 (tt) | -0.0209 | 0.4453 (ss) | 0.4268 (ss) | -0.0185 |
+| ready_settled_g10_hot | wakeup_g10.ready_margin_us | 0 us or more | - | - | - | 0.3875 (ss temp=85) | 0.3685 (ss temp=85) | -0.019 |
+| gain_ratiometric_g10 | gain.error_ratio_g10_pct | -1 to 1 % | -0.4113 (tt sample 23) | 0.3864 (tt sample 22) | margin +0.0249 | -0.822 (ss sample 23) | -0.6898 (ss sample 27) | margin +0.132 |
+| gain_ratiometric_g100 | gain.error_ratio_g100_pct | -2 to 2 % | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 | -1.441 (ss sample 23) | -1.397 (ss sample 27) | margin +0.0449 |
+| gain_mismatch_g10 | gain.error_g10_pct | -1 to 1 % | -0.4113 (tt sample 23) | 0.3864 (tt sample 22) | margin +0.0249 | -0.4113 (tt sample 23) | 0.3864 (tt sample 22) | margin +0.0249 |
+| gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 |
+<!-- results table: end -->
+
+The rows marked "not built" (the model, the sequencer's self-checking bench, reset test and flow) stand in `signoff/pending`.
+
+### 2.1 The drawn op-amp
+
+wb_mdoa is drawn by `scripts/layout/wb_mdoa.py` (`make layout`, klayout.db, with the kit's MIM capacitor and res_high_po drawn by Magic's generators). The cell is 183.1 um by 116.0 um, 21,232 um2, with 117 MOS devices (8 of them dummies), 4 MIM capacitors and one resistor; Magic extracts 3,478 fF of wiring capacitance (`signoff run signoff/wb_mdoa.toml`). The four input devices stand in one quad of isolated p-wells in a deep n-well (pair 1 top left and bottom right, pair 2 top right and bottom left), the mirror is interdigitated ABBA five times, and the cascode islands run A B B A. `make test-layout` reads the built GDS and checks the centroids of every matched group and the source legs of the two pairs.
+
+![wb_mdoa layout](doc/wb_mdoa_layout.png)
+
+The picture is written by `scripts/layout/plot_layout.py` from the built GDS (`make layout-picture`).
+
+The locked row of the op-amp alone, a unity-gain follower biased by the reference's schematic and loaded as XA is in the channel (`benches/follower.sp`), is given below.
+
+| Figure | Limit | Corner | Schematic | Extracted | Change |
+|--------|-------|--------|-----------|-----------|--------|
+| follower.pm_deg (row stability) | 45 deg or more | tt | 62.60 | 63.33 | +0.73 |
+| | | ss | 66.28 | 66.94 | +0.66 |
+| | | ff | 57.21 | 58.18 | +0.97 |
+| follower.ugf_mhz | reported | tt | 4.63 | 4.46 | -0.17 |
+| | | ss | 4.07 | 3.93 | -0.14 |
+| | | ff | 5.26 | 5.04 | -0.22 |
+
+The extracted figures come from `signoff run signoff/wb_mdoa.toml` (logs in `build/signoff/wb_mdoa`), the schematic ones from `signoff sim signoff/wb_mdoa.toml follower --schematic --out build/signoff/follower_sch`, both on the sources of this commit. The wiring capacitance lowers the unity-gain frequency by about 4 % and, with it, raises the phase margin slightly; at ss the follower's 3.93 MHz is under the 4 MHz that the plan set as a design target (see the design notes, section 3).
+
+### 2.2 Resistance of the wiring
+
+Capacitance-only extraction is what signoff simulates. `make gain-rc` runs the gain bench with wb_mdoa extracted with wire resistance as well; its figures stand beside the capacitance-only ones below.
+
+| Figure (nominal, no samples) | Corner | C only | R and C | Change |
+|------------------------------|--------|--------|---------|--------|
+| gain.error_g10_pct | tt | -0.0210 | -0.0796 | -0.0586 |
+| | ss | -0.1711 | -0.2314 | -0.0603 |
+| | ff | +0.0217 | -0.0351 | -0.0568 |
+| gain.error_g100_pct | tt | -0.5368 | -0.6226 | -0.0858 |
+| | ss | -0.6601 | -0.7503 | -0.0902 |
+| | ff | -0.4741 | -0.5562 | -0.0821 |
+| gain.error_ratio_g10_pct | ss | -0.3418 | -0.4026 | -0.0608 |
+| | ff | +0.1320 | +0.0755 | -0.0565 |
+| gain.error_ratio_g100_pct | ss | -0.8135 | -0.9035 | -0.0900 |
+| | ff | -0.3680 | -0.4499 | -0.0819 |
+
+The C-only figures are the nominal gain runs of `signoff run signoff/wetbridge.toml` (`build/signoff/wetbridge/spec/gain/CORNER/run.log`), the R and C figures come from `make gain-rc` (`build/signoff/gain_rc`), both on the sources of this commit. At tt the bridge's common mode is VCM, so the ratiometric case equals the plain one. Wire resistance costs about 0.06 % of gain at gain 10 and 0.09 % at gain 100 at every corner. The R and C run has no mismatch samples; if the same shift applied to the worst samples of the ratiometric rows at ss (-0.69 % and -1.40 % on the C-only netlist), they would stay inside their limits by about 0.25 % and 0.5 %.
+
+### 2.3 Crossings of the ranges
+
+The benches of each block were run once at seven crossings of process, supply, temperature and passives (`make crossings`, outside CI), on the extracted op-amp and the final counts; the table is in `doc/crossings.rst`, written by `scripts/crossings_table.py`. Every row holds at every crossing but one: the active current is 456.8 uA at ff, 85 C and 1.71 V, over the 450 uA that the specification sets at tt alone, and is listed there. The slowest wake-up is 27.44 us (gain 100, ff at 85 C and 1.89 V with high passives), the smallest READY margin 0.36 us (gain 10, the same crossing), and the follower's smallest phase margin 55.3 deg (ss at -20 C with low passives).
 
 ## 3 Pins
 
@@ -77,50 +133,68 @@ The pins of the top cell `wetbridge` are listed in the following table.
 
 ## 4 Use
 
-The project needs these tools on the machine: ngspice 45, Yosys with read_slang built in, Icarus Verilog, Python 3, GNU make, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the sign-off command of the project. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending` with its reason, so the design is not signed off.
+The project needs these tools on the machine: ngspice 45, Yosys with read_slang built in, Icarus Verilog, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, Python 3.11 or later, GNU make, patch, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the sign-off command of the project. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending` with its reason, so the design is not signed off.
 
 The two commands are listed in the following table. Both build what they need from source.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Synthesises the sequencer, builds its transistor netlist and simulates the whole IP waking up at gain 100 and +5 mV at tt, printing settle_us, ready_error_pct and ready_margin_us |
-| `make test` | The CI job: unit tests of the netlist generator, the Icarus smoke test on the RTL and on the gate netlist, then `signoff run signoff/wetbridge.toml` at tt, ss and ff, and the pending list |
+| `make`      | Synthesises the sequencer, draws the op-amp and simulates the whole IP waking up at gain 100 and +5 mV at tt, printing settle_us, ready_error_pct and ready_margin_us |
+| `make test` | The CI job: unit tests of the netlist generator, the bench measurements, the layout matching check and the results-table writer, the Icarus smoke test on the RTL and on the gate netlist, the layout built from source, then `signoff run signoff/wb_mdoa.toml` and `signoff run signoff/wetbridge.toml`, and the pending list |
+
+Other targets serve the design and are not part of CI.
+
+| Target              | What it does |
+|---------------------|--------------|
+| `make layout`       | Draws `build/layout/wb_mdoa.gds` |
+| `make test-layout`  | Tests of the matching check and the picture script, then the check on the built GDS |
+| `make layout-picture` | Writes `doc/wb_mdoa_layout.png` from the built GDS |
+| `make crossings`    | The benches of each block at the seven crossings of `sweeps/corners.toml`, into `build/signoff/crossings` and `build/signoff/crossings_mdoa` |
+| `make gain-rc`      | The gain bench with wb_mdoa extracted with resistance and capacitance, into `build/signoff/gain_rc` |
+| `make results-table` | Rewrites the results table of this README from `build/signoff/schematic` and `build/signoff/wetbridge` |
 
 `signoff sim signoff/wetbridge.toml BENCH --corner tt` runs one bench at one corner while designing. The benches are plain ngspice decks in `benches/` and are listed in the following table.
 
 | Bench      | Analysis | Figures |
 |------------|----------|---------|
-| gain       | operating points at +-5 mV in both ranges, and the hold gate alone | error_g10_pct, error_g100_pct, hold_ohm_085, hold_ohm_095, hold_ohm_110 |
+| gain       | operating points at +-5 mV in both ranges with the bridge at VCM, again with the bridge's common mode at AVDD/2 (ratiometric), and the hold gate alone; `bridge_cm` moves the common mode | error_g10_pct, error_g100_pct, error_ratio_g10_pct, error_ratio_g100_pct, hold_ohm_085, hold_ohm_095, hold_ohm_110 |
 | offset     | operating points at zero and +-5 mV, gain 100, 30 mismatch samples | input_offset_mv |
-| swing      | DC sweep of the input at gain 100, 1.71 V | out_high_v, out_low_v |
+| swing      | DC sweep of the input from -7.8 to 7.8 mV at gain 100, 1.71 V | out_high_v, out_low_v |
 | cmrr       | AC at 1 kHz, gain 10, common mode on both bridge ends, 30 samples | cmrr_db |
 | noise      | .noise at 1 kHz, gain 100, bridge arms included | input_nv_per_rthz |
 | drift      | offset at -20 and 85 C, 30 samples | offset_drift_uv_per_c |
 | stability  | loop gain by Tian's method, outer loop in both ranges held and released, XB alone as a follower | pm_outer_deg, pm_inner_deg |
-| wakeup     | whole IP with the sequencer's transistors, gain 100, +5 mV | settle_us, ready_error_pct, ready_margin_us |
-| wakeup_g10 | the same at gain 10 | settle_us, ready_error_pct, ready_margin_us |
+| wakeup     | whole IP with the sequencer's transistors and a kit inverter on READY, gain 100, +5 mV | settle_us, ready_error_pct, ready_margin_us, overshoot_v, overshoot_pct, release_us, ya_settle_us, pin_settle_us |
+| wakeup_g10 | the same at gain 10 | the same |
 | supply     | whole IP active, then powered down with the clock running and stopped | active_ua, off_na, sequencer_leak_na, sequencer_clocked_na, vcm_active_ua, vcm_off_na |
 | startup    | two references loaded by two op-amps each, one from EN and one from a 10 us supply ramp with EN high | enable_us, ramp_us |
-| ready      | whole IP: -5 mV in each range, a range change each way, a supply ramp with EN high | worst_margin_us, unsettled_cases |
+| ready      | whole IP, one case a run (`ready_case`): 1 -5 mV at gain 100, 2 -5 mV at gain 10, 3 gain 10 to 100, 4 gain 100 to 10, 5 supply ramp with EN high | margin_caseN, worst_margin_us, unsettled_cases |
+| follower   | (`signoff/wb_mdoa.toml`) one op-amp as a unity-gain follower, loaded as XA | pm_deg, ugf_mhz |
 
-Settling is the last exit of OUT from a band of 0.1 % of its step from VCM to its final value, counted from EN. ready_margin_us is the time from that exit to the rise of READY, so a negative margin means READY rose on an unsettled output. The rows ready_settled, ready_settled_g100 and ready_settled_g10 of `signoff/wetbridge.toml` hold every margin at zero or more.
+Settling is the last exit of OUT from a band of 0.1 % of its step from VCM to its final value, counted from EN; it is written once in `benches/wb_settling.ctl` and included by the decks. ready_margin_us is the time from that exit to the rise of READY, so a negative margin means READY rose on an unsettled output. overshoot_v is the peak of OUT beyond its final value after CONNECT. release_us, ya_settle_us and pin_settle_us are the times from which the sequencer's counts are set: the reset released after EN, YA inside 0.1 % of its value in the last microsecond before PULL falls, and OUT inside 0.1 % after CONNECT. The rows ready_settled, ready_settled_g100, ready_settled_g10 and ready_settled_g10_hot of `signoff/wetbridge.toml` hold every margin at zero or more.
 
 ## 5 Repository
 
 The sources are arranged as follows.
 
-| Folder      | Content |
-|-------------|---------|
-| `spice/`    | One hand-written subcircuit a block: wb_bias, wb_mdoa, wb_feedback, wb_hold, wb_channel and the top level wetbridge |
-| `rtl/`      | wb_sequencer.sv, the wake-up sequencer |
-| `scripts/`  | Yosys script and the generator that turns the gate netlist into a SPICE subcircuit of kit cells |
-| `benches/`  | ngspice decks and the shared bridge, load and control fixtures |
-| `signoff/`  | Sign-off configuration, the locked limits and the pending list |
-| `tests/`    | Icarus smoke test of the sequencer and unit tests of the generator |
-| `doc/`      | Design review table and design notes |
+| Folder            | Content |
+|-------------------|---------|
+| `spice/`          | One hand-written subcircuit a block: wb_bias, wb_mdoa, wb_feedback, wb_hold, wb_channel and the top level wetbridge |
+| `rtl/`            | wb_sequencer.sv, the wake-up sequencer, with its counts set by formula from measured times |
+| `scripts/`        | Yosys script, the generator that turns the gate netlist into a SPICE subcircuit of kit cells, and the results-table writer |
+| `scripts/layout/` | The layout script of wb_mdoa, the Magic script of its capacitor and resistor cells, and the picture script |
+| `benches/`        | ngspice decks, the shared wake-up body, the settling, overshoot and phase-margin measurements, and the bridge, load and control fixtures |
+| `signoff/`        | Sign-off configurations of the channel and the op-amp, the locked limits and the pending list |
+| `sweeps/`         | Configurations of the runs outside CI: the crossings of the ranges and the resistance-extracted gain run |
+| `tests/`          | Icarus smoke test of the sequencer (`rtl/`), unit tests of the generator (`sequencer/`), of the bench measurements (`benches/`), of the layout checks (`layout/`) and of the results table (`doc/`), the test inputs the project writes (`cases/`) and the planted faults (`faults/`) |
+| `doc/`            | Design review table, design notes, the crossings table and the layout picture |
 
-The sequencer netlist `build/sequencer/wb_sequencer.spice` is generated by `make sequencer` and is not committed.
+The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layout `build/layout/wb_mdoa.gds` are generated by `make sequencer` and `make layout` and are not committed.
 
 ## 6 Status
 
-`.ci/run` passed on a fresh clone of commit dfcbedd with an empty HOME on this machine's 8 cores, and its `make test` took 615 s. The longest bench run is `ready` with pair 1 at tt (two whole-IP transients of 90 us and 85 us), which took 293 s of CPU time when run again alone with `/usr/bin/time`. `signoff run signoff/wetbridge.toml` ends SIGNOFF OPEN: every row whose bench exists is met at tt, ss and ff on the schematic, and every part not yet built stands in `signoff/pending` with its reason. The parts still to come are the real-number model, the sequencer's self-checking bench and reset test, the OpenROAD flow of the sequencer, the layout and extraction of both op-amps, the planted faults, the runs at the crossings of the ranges and the datasheet.
+The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the layout from source and calls `make test`. CI_TIME_TEXT
+
+Time budget of CI. Before the channel moved to the extracted op-amp, one extracted wake-up at ss took 332 s of CPU against 261 s on the schematic (27 % more). The first run of `signoff run signoff/wetbridge.toml` on the extracted op-amp took 1848 s for its rows, over the budget of 30 minutes for the whole of CI on 8 cores; KLU on the whole-IP transients, each whole-IP run ended about 6.5 us after READY, and the five `ready` cases run side by side brought the rows to 1202 s (`build/signoff/wetbridge/report.json`, run on this machine's 8 cores while nothing else ran).
+
+`signoff run signoff/wb_mdoa.toml` ends SIGNOFF PASS: DRC in KLayout and Magic, LVS in netgen, extraction, the follower row at tt, ss and ff, and the planted layout fault caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF OPEN: every row whose bench exists is met at tt, ss and ff with the extracted op-amp, the planted circuit fault is caught, and what is not built yet stands in `signoff/pending` with its reason: the real-number model, the sequencer's self-checking bench, reset test and OpenROAD flow, the two faults that come with them, and the datasheet.
