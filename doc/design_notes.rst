@@ -146,7 +146,11 @@ combined models, or from ``signoff sim`` on the named bench.
   finds an operating point from which every later point needs gmin stepping
   (about 1.5 s a point). The sweep now runs from -7.8 mV to +7.8 mV, beyond
   both edges at every corner run so far, and fails if the gain still holds
-  at either end.
+  at either end. It still needs gmin stepping at every point in the
+  compatibility mode (hsa) in which signoff runs ngspice: the same deck run
+  by plain ngspice with no compatibility mode needed it at two points and
+  took 8 s at ff, against 450 to 550 s under signoff, with the same
+  figures.
 - The ``ready`` bench ran its five cases in one deck, which took 5780 s of
   CPU on one core and set the length of CI. Each case is now one run,
   chosen by the parameter ``ready_case`` through the row's ``at`` list, so

@@ -23,7 +23,7 @@ With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd + E_A - E_B) / bet
 
 Every figure below was made by ngspice 45 on the kit's models. Two runs on the circuits, benches and sequencer netlist of this commit fill the table:
 
-- extracted: `signoff run signoff/wetbridge.toml` (the CI job; logs in `build/signoff/wetbridge`), where both op-amps are wb_mdoa as Magic extracts it (capacitance only) from `build/layout/wb_mdoa.gds`, and every other block and the kit cells of the sequencer are their SPICE netlists. signoff labels these figures "schematic" in its own table because the top level is not drawn.
+- extracted: `signoff run signoff/wetbridge.toml` (the CI job; logs in `build/signoff/wetbridge`; the CI run of section 6 gave the same 512 values to the last digit), where both op-amps are wb_mdoa as Magic extracts it (capacitance only) from `build/layout/wb_mdoa.gds`, and every other block and the kit cells of the sequencer are their SPICE netlists. signoff labels these figures "schematic" in its own table because the top level is not drawn.
 - schematic: `signoff sim signoff/wetbridge.toml gain offset swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready --schematic --out build/signoff/schematic`, the same benches with wb_mdoa from `spice/wb_mdoa.spice`.
 
 Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) unless the specification names fewer; the mismatch rows without a corner list (drift and the two gain-mismatch rows) run at tt alone. The worst corner is the value with the least margin to the limit, with the corner (and sample or setting) that gave it; a row with no limit shows its range. The change is extracted minus schematic; mismatch samples are drawn apart in the two netlists, so where a worst value is a sample the change is that of its margin to the limit (positive where the extracted netlist has more margin). The table is written by `scripts/results_table.py` (`make results-table`) from the two runs' `spec/values.csv`; do not edit it by hand.
@@ -193,8 +193,8 @@ The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layout `build
 
 ## 6 Status
 
-The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the layout from source and calls `make test`. CI_TIME_TEXT
+The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the layout from source and calls `make test`. On a fresh clone of commit abddc43 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 1646 s (27.4 minutes), of which `make test` took 1642 s: `signoff run signoff/wb_mdoa.toml` about 40 s and the rows of `signoff run signoff/wetbridge.toml` 1589 s. The longest bench is `ready`, whose 15 runs (five cases at three corners) took 5142 s of wall time summed, one thread each, the longest 466 s (case 4 at tt); the longest single run is `swing` at ss, 550 s, whose sweep needs gmin stepping at every point in the compatibility mode in which signoff runs ngspice. Run times are read from the creation and last change of each run's log in that clone's `build/signoff/wetbridge/spec`.
 
-Time budget of CI. Before the channel moved to the extracted op-amp, one extracted wake-up at ss took 332 s of CPU against 261 s on the schematic (27 % more). The first run of `signoff run signoff/wetbridge.toml` on the extracted op-amp took 1848 s for its rows, over the budget of 30 minutes for the whole of CI on 8 cores; KLU on the whole-IP transients, each whole-IP run ended about 6.5 us after READY, and the five `ready` cases run side by side brought the rows to 1202 s (`build/signoff/wetbridge/report.json`, run on this machine's 8 cores while nothing else ran).
+Time budget of CI. Before the channel moved to the extracted op-amp, one extracted wake-up at ss took 332 s of CPU against 261 s on the schematic (27 % more). The first run of `signoff run signoff/wetbridge.toml` on the extracted op-amp took 1848 s for its rows, over the budget of 30 minutes for the whole of CI on 8 cores. KLU on the whole-IP transients, each whole-IP run ended about 6.5 us after READY, and the five `ready` cases run side by side brought the rows to 1202 s in a run on this machine's 8 cores while nothing else of this project ran, and to 1589 s in the CI run above, on the same circuits and benches; the cause of that difference was not found.
 
 `signoff run signoff/wb_mdoa.toml` ends SIGNOFF PASS: DRC in KLayout and Magic, LVS in netgen, extraction, the follower row at tt, ss and ff, and the planted layout fault caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF OPEN: every row whose bench exists is met at tt, ss and ff with the extracted op-amp, the planted circuit fault is caught, and what is not built yet stands in `signoff/pending` with its reason: the real-number model, the sequencer's self-checking bench, reset test and OpenROAD flow, the two faults that come with them, and the datasheet.
