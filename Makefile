@@ -4,6 +4,7 @@
 
 PDK_ROOT    ?= /opt/pdk
 PYTHON      ?= python3
+PYTHON_EXE  ?= /opt/eda/bin/python3
 SIGNOFF     ?= signoff
 CONFIG      := signoff/wetbridge.toml
 CONFIG_MDOA := signoff/wb_mdoa.toml
@@ -110,7 +111,6 @@ results-table:
 # Layout matching and picture
 # ------------------------------------------------------------------------------
 
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 LAYOUT_GDS    ?= build/layout/wb_mdoa.gds
 LAYOUT_CELL   ?= wb_mdoa
 
@@ -118,24 +118,23 @@ LAYOUT_CELL   ?= wb_mdoa
 
 # the drawn cell must exist, so a missing layout fails here
 test-layout: layout
-	$(LAYOUT_PYTHON) tests/layout/test_check_matching.py
-	$(LAYOUT_PYTHON) tests/layout/test_plot_layout.py
+	$(PYTHON_EXE) tests/layout/test_check_matching.py
+	$(PYTHON_EXE) tests/layout/test_plot_layout.py
 	@test -f $(LAYOUT_GDS) || { echo "test-layout: $(LAYOUT_GDS) is not built"; exit 1; }
-	$(LAYOUT_PYTHON) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
+	$(PYTHON_EXE) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
 
-# the layout is rebuilt first when its script has changed
-# the check alone, for the layout fault of signoff/wb_mdoa.toml
+# the check alone, for the layout fault of signoff/wb_mdoa.toml; the layout is
+# rebuilt first when its script has changed
 check-matching: layout
-	$(LAYOUT_PYTHON) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
+	$(PYTHON_EXE) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
 
 layout-picture: $(LAYOUT_GDS)
-	$(LAYOUT_PYTHON) scripts/layout/plot_layout.py $(LAYOUT_GDS) --top $(LAYOUT_CELL) --output doc/wb_mdoa_layout.png
+	$(PYTHON_EXE) scripts/layout/plot_layout.py $(LAYOUT_GDS) --top $(LAYOUT_CELL) --output doc/wb_mdoa_layout.png
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 
-PYTHON_EXE     ?= /opt/eda/bin/python
 MAGIC          ?= magic
 LAYOUT_BUILD   := build/layout
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -44,16 +44,17 @@ def corner_text(corner):
     return ", ".join(parts)
 
 
-def value_text(spec, points):
+def value_cell(spec, points):
+    """Text of a cell, and whether its value lies outside the limits."""
     if not points:
-        return "-"
+        return "-", False
     pick = rt.worst(spec, points)
     if pick is None:
         low = min(value for _, value in points)
         high = max(value for _, value in points)
-        return rt.number(low) if low == high else f"{rt.number(low)} to {rt.number(high)}"
-    text = rt.number(pick[1])
-    return text + " miss" if rt.margin(spec, pick[1]) < 0 else text
+        return (rt.number(low) if low == high else f"{rt.number(low)} to {rt.number(high)}"), False
+    missed = rt.margin(spec, pick[1]) < 0
+    return rt.number(pick[1]) + (" miss" if missed else ""), missed
 
 
 def moves_corner(spec, corner):
@@ -79,9 +80,9 @@ def part_table(title, rows, values, corners):
         for corner in corners:
             name = corner["name"]
             here = [point for point in points if rt.corner_of(point[0]) == name]
-            text = "n/a" if moves_corner(spec, corner) else value_text(spec, here)
-            if text.endswith(" miss"):
-                misses.append(f"{spec['name']} at {name}")
+            text, missed = ("n/a", False) if moves_corner(spec, corner) else value_cell(spec, here)
+            if missed:
+                misses.append((spec["name"], name))
             lines.append(f"     - {text}")
     if count == 0:
         raise rt.TableError(f"{title}: no row has a value at any crossing")
@@ -108,18 +109,13 @@ def document(corners, parts, command, reasons):
     ]
     out += [f"- ``{corner['name']}``: {corner_text(corner)}" for corner in corners]
     out.append("")
-    all_misses = []
+    listed = []
     for title, table, misses in parts:
         out += [table]
-        all_misses += [f"{title}: {miss}" for miss in misses]
+        listed += [f"- {title}: {row} at {name}: {reasons.get(row, 'not yet mended')}" for row, name in misses]
     out.append("Rows outside their limits at a crossing:")
     out.append("")
-    for miss in all_misses:
-        row = miss.split(": ", 1)[1].split(" at ", 1)[0]
-        reason = reasons.get(row)
-        out.append(f"- {miss}: {reason}" if reason else f"- {miss}: not yet mended")
-    if not all_misses:
-        out.append("- none")
+    out += listed or ["- none"]
     out.append("")
     return "\n".join(out)
 

@@ -16,8 +16,9 @@ xp2      STAGE1   P2     TAIL2    TAIL2 sky130_fd_pr__nfet_01v8 w=88   l=8   ad=
 xn2      MIRROR   N2     TAIL2    TAIL2 sky130_fd_pr__nfet_01v8 w=88   l=8   ad=25.52 as=25.52 pd=176.58  ps=176.58  $ matches xp1
 
 * Each tail is a stack of eight units. The seven lower units degenerate the top
-* one, which halves the change of tail current with the tail node against a
-* stack of four. The tail node of pair 1 follows the bridge's common mode.
+* one, so the tail current follows the tail node less than in a stack of four
+* (design notes, section 2). The tail node of pair 1 follows the bridge's
+* common mode.
 * Each tail is drawn as two parallel strings of half width, a and b, in
 * diagonal corners of the input array, so that the two tails share a centroid.
 * l=0.9 keeps 20 uA at tt in strings as wide as the wells above them.

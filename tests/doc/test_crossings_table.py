@@ -13,6 +13,7 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import crossings_table as ct  # noqa: E402
+from test_results_table import read, write  # noqa: E402
 
 CORNERS = """
 [[corner]]
@@ -55,18 +56,6 @@ figure = "model.error_pct"
 min = -15
 max = 15
 """
-
-
-def write(folder, name, text):
-    path = os.path.join(folder, name)
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
-def read(path):
-    with open(path) as handle:
-        return handle.read()
 
 
 class Crossings(unittest.TestCase):
