@@ -151,6 +151,10 @@ combined models, or from ``signoff sim`` on the named bench.
   by plain ngspice with no compatibility mode needed it at two points and
   took 8 s at ff, against 450 to 550 s under signoff, with the same
   figures.
+- The first ``make crossings`` ran the channel's benches, whose run exits
+  non-zero when a row misses at a crossing, and make stopped there before
+  the follower ran at the crossings. The target now runs both and writes
+  the table whatever the first gives, and fails at the end.
 - The ``ready`` bench ran its five cases in one deck, which took 5780 s of
   CPU on one core and set the length of CI. Each case is now one run,
   chosen by the parameter ``ready_case`` through the row's ``at`` list, so
