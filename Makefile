@@ -144,21 +144,22 @@ layout-picture: $(LAYOUT_GDS)
 MAGIC          ?= magic
 LAYOUT_BUILD   := build/layout
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_DEVICES := $(LAYOUT_BUILD)/wb_mdoa_devices.gds
+LAYOUT_CELLS   := wb_mdoa wb_feedback wb_hold wb_bias
 
 .PHONY: layout
+.SECONDARY: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%_devices.gds)
 
-layout: $(LAYOUT_BUILD)/wb_mdoa.gds
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 
-# Magic draws the capacitor unit and the resistor with the kit's generators
-$(LAYOUT_DEVICES): scripts/layout/wb_mdoa_devices.tcl
+# Magic draws each cell's kit devices with the kit's generators
+$(LAYOUT_BUILD)/%_devices.gds: scripts/layout/%_devices.tcl
 	mkdir -p $(LAYOUT_BUILD)
-	cd $(LAYOUT_BUILD) && LAYOUT_DEVICES=wb_mdoa_devices.gds $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) \
-	    $(CURDIR)/scripts/layout/wb_mdoa_devices.tcl > wb_mdoa_devices.log 2>&1
-	test -s $@ || { echo "Magic wrote no $@; see $(LAYOUT_BUILD)/wb_mdoa_devices.log"; exit 1; }
+	cd $(LAYOUT_BUILD) && LAYOUT_DEVICES=$*_devices.gds $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) \
+	    $(CURDIR)/$< > $*_devices.log 2>&1
+	test -s $@ || { echo "Magic wrote no $@; see $(LAYOUT_BUILD)/$*_devices.log"; exit 1; }
 
-$(LAYOUT_BUILD)/wb_mdoa.gds: scripts/layout/wb_mdoa.py $(LAYOUT_DEVICES)
-	$(PYTHON_EXE) scripts/layout/wb_mdoa.py $(LAYOUT_DEVICES) $@
+$(LAYOUT_BUILD)/%.gds: scripts/layout/%.py scripts/layout/drawing.py $(LAYOUT_BUILD)/%_devices.gds
+	$(PYTHON_EXE) scripts/layout/$*.py $(LAYOUT_BUILD)/$*_devices.gds $@
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/
