@@ -91,9 +91,11 @@ clean-sequencer:
 
 .PHONY: test-benches test-model test-doc results-table
 
-# known answers of the shared settling, overshoot and phase-margin measurements
+# known answers of the shared settling, overshoot and phase-margin measurements,
+# and of the sampled noise figures
 test-benches:
 	$(PYTHON) tests/benches/test_measurements.py
+	$(PYTHON) tests/benches/test_noise_bands.py
 
 # known answers of the model bench's measurements and parameters
 test-model:

@@ -1,6 +1,6 @@
-wetbridge input-referred noise at 1 kHz, gain 100
+wetbridge input-referred noise from 0.1 Hz to 100 MHz, gain 100
 * ==============================================================================
-* noise.sp: input-referred noise from .noise
+* noise.sp: input-referred and sampled noise from .noise
 * ==============================================================================
 
 .include $ROOT/spice/wb_channel.spice
@@ -30,11 +30,22 @@ xload out mid wb_load
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* the bridge arms are part of the input noise
-noise v(out) vdiff lin 1 1k 1k
+* The bridge arms are part of the input noise. One sweep over the whole band
+* serves the spot row and the sampled figures of scripts/noise_bands.py.
+noise v(out) vdiff dec 20 0.1 100meg
 setplot noise1
-let density = inoise_spectrum
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+
+* point 80 of 20 a decade from 0.1 Hz is 1 kHz, the frequency of the noise row
+let point = 80
+if abs(frequency[point] - 1k) > 1m
+  echo "error: point $&point of the noise sweep is not at 1 kHz"
+  quit 1
+end
+let density = inoise_spectrum[point]
 if density <= 0
   echo "error: input noise at 1 kHz not measured"
   quit 1

@@ -10,7 +10,9 @@ ordinary operation, operation at the limits and across mode changes, and the
 budgets. A second reading of the plan added case Q1. The first whole channel
 was then read as netlists and waveforms and run at crossings of the ranges
 (cases L1 to L5), and the plan of the drawn op-amp and the model was read for
-faults between the parts (cases P1 to P5). Each row gives the case that fails, its severity, the change made
+faults between the parts (cases P1 to P5). The landed channel was run again as
+a user would run it (cases L6 to L9), and the plan for every block drawn and
+the chopped mode was read against the landed netlists (cases P6 to P10). Each row gives the case that fails, its severity, the change made
 and the bench or run that covers it.
 Where a bench is named, it is a bench of ``signoff/wetbridge.toml`` and runs at
 tt, ss and ff in CI unless stated otherwise.
@@ -239,3 +241,85 @@ The findings and their cover are listed in the following table.
        85 C in CI.
      - ``make crossings`` (recorded in ``doc/crossings.rst``) and the row
        ``ready_settled_g10_hot``.
+   * - L6
+     - At gain 100 and tt one sample holds 1.04 mV rms of output noise from
+       0.1 Hz to 100 MHz, twice the 0.1 % band of a full-scale step, and no
+       row or datasheet figure told a user what one burst resolves.
+     - serious for the datasheet
+     - The noise bench runs one .noise from 0.1 Hz to 100 MHz and
+       ``scripts/noise_bands.py`` reports ``sample_uv`` (that noise over the
+       in-band gain) and ``lf_uv`` (0.1 to 10 Hz of samples taken at 100
+       bursts a second, with the share of each sample's broadband noise that
+       the sampling folds into the band). The datasheet states both and what
+       averaging does to them.
+     - Rows ``noise_sample`` and ``noise_lf`` (reported) at tt, ss and ff;
+       known answers in ``tests/benches/test_noise_bands.py``.
+   * - L7
+     - The self-checking testbench compared READY with OUT alone, so a gain-100
+       CONNECT count cut to 8 passed it.
+     - minor
+     - The testbench also checks, in every wake-up and restart, that YA of the
+       model is within 0.1 % of its held value before CONNECT rises. With the
+       gain-100 CONNECT count cut to 8 in a scratch copy it failed the range
+       change from 10 to 100, which the OUT check alone passed.
+     - Row ``sequencer_bench``.
+   * - L8
+     - The model took its powered-down current from an operating point with
+       EN low (0.16 nA at tt, 1.3 nA at ff), while the supply bench measured
+       11.7 nA at ff in a transient.
+     - minor
+     - ``benches/model/model_dc.sp`` averages the AVDD current 16 to 24 us
+       after EN falls from a held burst, as the supply bench does.
+     - Row ``model_average_current``.
+   * - L9
+     - At CONNECT the 5 pF pin at 0.9 V shares charge with YA, OUT peaks at
+       1.506 V about 10 ns later and the pin then recovers with the gain-100
+       loop's time constant.
+     - minor
+     - None. READY stays low through the recovery and the datasheet says
+       that OUT must not be used before READY.
+     - Rows ``ready_settled``, ``ready_settled_g100`` and
+       ``ready_settled_g10``; the overshoot printed by the wake-up benches.
+   * - P6
+     - At gain 100 the ratio is one string unit against 50, so every ohm in
+       series with unit 1 alone adds about 0.09 % of gain error at ss, and a
+       50 um link from a central unit to an edge pin is about 35 ohm (-3.1 %).
+       Capacitance-only extraction and LVS see none of it.
+     - serious
+     - The VCM pin of the string is drawn on unit 1's own contact and T1 is
+       taken at its other contact, and the links in series with unit 1 are
+       budgeted at 2 ohm.
+     - ``tests/layout/check_string.py`` on the built GDS in ``make
+       test-layout``, and ``make gain-rc`` with the string drawn.
+   * - P7
+     - Both planted circuit faults patched the string's netlist. Once the
+       string is drawn the channel simulates its extracted netlist, so such a
+       patch changes nothing simulated or breaks LVS.
+     - serious
+     - Each fault patches the netlist and the layout script of the string
+       together, and its build rebuilds the layout before the run.
+     - The faults ``gain10_tap_one_unit_high`` and ``tap10_gate_on_g100`` of
+       ``signoff/wetbridge.toml``.
+   * - P8
+     - CHOP synchronised like GAIN and cleared in reset would flip every
+       switch about 2.5 us after EN, and a change of CHOP while EN is high
+       would restart the burst.
+     - serious
+     - CHOPQ from a latch transparent while EN is low, with no synchroniser
+       and no restart.
+     - Covered by the chopped mode, which is not yet built.
+   * - P9
+     - Every row at both CHOP levels would take CI to about 1,770 s of its
+       1,800 s aim.
+     - serious
+     - CI runs the offset at both levels, the gain rows and the gain-100
+       wake-up at ss with CHOP high, and a make target the rest.
+     - Covered by the chopped mode, which is not yet built.
+   * - P10
+     - A chopped noise goal of 0.3 uV rms from 0.1 to 10 Hz counted only the
+       chopped 1/f part and left out about 4 uV that sampling folds into the
+       band.
+     - serious
+     - Both modes report the band with the folded share.
+     - ``noise_lf`` now; ``noise_lf_chopped_uv`` comes with the chopped mode,
+       which is not yet built.

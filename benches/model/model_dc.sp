@@ -10,6 +10,7 @@ wetbridge model parameters: gain error, offset, gates and supply states
 .param g100   = 0
 .param en     = 1
 .param pulled = 0
+.param toff   = 1
 .csparam vdd = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -21,14 +22,14 @@ vdvdd  dvdd   0 {dvdd}
 vref   vcmsrc 0 0.9
 rvcm   vcmsrc vcm 50
 vmid   mid    0 0.9
-vexc   exc    0 1.8
+vexc   exc    0 pwl(0 1.8 {toff} 1.8 {toff+5n} 0)
 xbridge exc 0 inp inn wb_bridge d={vd/1.8}
 
 * ------------------------------------------------------------------------------
 * Controls: EN, and the pin held or released
 * ------------------------------------------------------------------------------
 
-ven        enx       0 {en*dvdd}
+ven        enx       0 pwl(0 {en*dvdd} {toff} {en*dvdd} {toff+5n} 0)
 ren        enx       en 1k
 vpull      pull      0 {pulled*dvdd}
 vpull_n    pull_n    0 {(1-pulled)*dvdd}
@@ -101,7 +102,7 @@ let pull_ohm = (v(pull_vcm) - v(pull_in))/10u
 echo "series_ohm = $&series_ohm"
 echo "pull_ohm = $&pull_ohm"
 
-* AVDD current: active at +5 mV and gain 100, held, powered down
+* AVDD current: active at +5 mV and gain 100, then held
 alterparam vd = 5m
 reset
 op
@@ -110,10 +111,20 @@ alterparam pulled = 1
 reset
 op
 let waking_ua = -i(vavdd)*1e6
-alterparam en = 0
+
+* Powered down from a held burst, as the supply bench measures it: an
+* operating point with EN low can settle where the transient never goes.
+let off = 1
+alterparam toff = 1u
 reset
-op
-let off_na = -i(vavdd)*1e9
+save i(vavdd)
+tran 10n 25u 0 20n
+meas tran off avg i(vavdd) from=17u to=25u
+if off = 1
+  echo "error: the powered-down current was not measured"
+  quit 1
+end
+let off_na = -off*1e9
 echo "active_ua = $&active_ua"
 echo "waking_ua = $&waking_ua"
 echo "off_na = $&off_na"

@@ -79,6 +79,7 @@ module wb_sequencer_check_tb;
 
     real sample_time[$];
     real sample_value[$];
+    real ya_value[$];
     bit  recording = 1'b0;
 
     // Samples fall half a nanosecond off the model's steps, to avoid a race
@@ -89,6 +90,7 @@ module wb_sequencer_check_tb;
             if (recording) begin
                 sample_time.push_back($realtime);
                 sample_value.push_back(OUT);
+                ya_value.push_back(dut.ya);
             end
         end
     end
@@ -96,27 +98,35 @@ module wb_sequencer_check_tb;
     task automatic start_recording();
         sample_time.delete();
         sample_value.delete();
+        ya_value.delete();
         recording = 1'b1;
     endtask
 
-    // Time of the first recorded sample from which every later one stays
-    // within BAND of the step from base to the final value. A NaN sample
-    // counts as outside. Returns -1 with no samples or when the last one is
-    // outside.
-    function automatic real settled_time(input real base, input real final_value);
+    // Time of the first recorded sample from which every later one before
+    // end_time stays within BAND of the step from base to the final value, on OUT
+    // or on YA. A NaN sample counts as outside. Returns -1 with no samples or
+    // when the last one is outside.
+    function automatic real settled_time(input real base, input real final_value,
+                                         input bit of_ya, input real end_time);
         real band;
         int  first_inside;
-        if (sample_time.size() == 0 || sample_time.size() != sample_value.size())
+        int  count;
+        if (sample_time.size() == 0 || sample_time.size() != sample_value.size()
+            || sample_time.size() != ya_value.size())
             return -1.0;
         band         = BAND * ((final_value > base) ? final_value - base : base - final_value);
         first_inside = 0;
+        count        = 0;
         for (int index = 0; index < sample_value.size(); index++) begin
             real error;
-            error = sample_value[index] - final_value;
+            if (end_time >= 0.0 && sample_time[index] >= end_time)
+                break;
+            count++;
+            error = (of_ya ? ya_value[index] : sample_value[index]) - final_value;
             if (error != error || error > band || -error > band)
                 first_inside = index + 1;
         end
-        if (first_inside >= sample_value.size())
+        if (first_inside >= count)
             return -1.0;
         return sample_time[first_inside];
     endfunction
@@ -128,10 +138,12 @@ module wb_sequencer_check_tb;
     function automatic void fill_record(input real amplitude, input real excursion, input real last);
         sample_time.delete();
         sample_value.delete();
+        ya_value.delete();
         for (int index = 0; index <= 2000; index++) begin
             sample_time.push_back(index * SAMPLE);
             sample_value.push_back(0.9 + amplitude * (1.0 - $exp(-index * SAMPLE / 1000.0))
                                    + ((index == 1990) ? excursion : 0.0));
+            ya_value.push_back(0.9 - amplitude * (1.0 - $exp(-index * SAMPLE / 500.0)));
         end
         sample_value[2000] = last;
     endfunction
@@ -141,29 +153,43 @@ module wb_sequencer_check_tb;
         real final_value;
         final_value = 0.9 + 0.05 * (1.0 - $exp(-20.0));
         fill_record(0.05, 0.0, final_value);
-        settled = settled_time(0.9, final_value);
+        settled = settled_time(0.9, final_value, 1'b0, -1.0);
         check(settled >= 6900.0 && settled <= 6920.0,
               $sformatf("settling measurement, rising step: %0.1f ns, expected 6910", settled));
         final_value = 0.9 - 0.5 * (1.0 - $exp(-20.0));
         fill_record(-0.5, 0.0, final_value);
-        settled = settled_time(0.9, final_value);
+        settled = settled_time(0.9, final_value, 1'b0, -1.0);
         check(settled >= 6900.0 && settled <= 6920.0,
               $sformatf("settling measurement, falling step: %0.1f ns, expected 6910", settled));
         final_value = 0.9 + 0.05 * (1.0 - $exp(-20.0));
         fill_record(0.05, 1.0e-3, final_value);
-        settled = settled_time(0.9, final_value);
+        settled = settled_time(0.9, final_value, 1'b0, -1.0);
         check(settled >= 19900.0 && settled <= 19920.0,
               $sformatf("settling measurement, late excursion: %0.1f ns, expected 19910", settled));
         fill_record(0.05, 0.0 / 0.0, final_value);
-        settled = settled_time(0.9, final_value);
+        settled = settled_time(0.9, final_value, 1'b0, -1.0);
         check(settled >= 19900.0 && settled <= 19920.0,
               $sformatf("settling measurement, NaN sample: %0.1f ns, expected 19910", settled));
         fill_record(0.05, 0.0, final_value + 1.0e-3);
-        settled = settled_time(0.9, final_value);
+        settled = settled_time(0.9, final_value, 1'b0, -1.0);
         check(settled < 0.0, "settling measurement, last sample outside gives no time");
+
+        // YA here falls with half the time constant, 3.454 us to 0.1 %, and
+        // a record cut at 3 us ends outside its band
+        final_value = 0.9 - 0.05 * (1.0 - $exp(-40.0));
+        fill_record(0.05, 0.0, final_value);
+        settled = settled_time(0.9, final_value, 1'b1, -1.0);
+        check(settled >= 3450.0 && settled <= 3460.0,
+              $sformatf("settling measurement on YA: %0.1f ns, expected 3460", settled));
+        settled = settled_time(0.9, final_value, 1'b1, 3000.0);
+        check(settled < 0.0, "settling measurement on YA, cut before it settles, gives no time");
+        settled = settled_time(0.9, final_value, 1'b1, 5000.0);
+        check(settled >= 3450.0 && settled <= 3460.0,
+              $sformatf("settling measurement on YA, cut after it settles: %0.1f ns, expected 3460", settled));
         sample_time.delete();
         sample_value.delete();
-        settled = settled_time(0.9, 1.4);
+        ya_value.delete();
+        settled = settled_time(0.9, 1.4, 1'b0, -1.0);
         check(settled < 0.0, "settling measurement, empty record gives no time");
     endtask
 
@@ -172,6 +198,7 @@ module wb_sequencer_check_tb;
     // ------------------------------------------------------------------------------
 
     real pull_fall_time = -1.0;
+    real connect_rise_time = -1.0;
     real ready_rise_time = -1.0;
     int  ready_falls = 0;
 
@@ -182,6 +209,7 @@ module wb_sequencer_check_tb;
             pull_fall_time = -1.0;
     end
 
+    always @(posedge CONNECT) connect_rise_time = $realtime;
     always @(posedge READY) ready_rise_time = $realtime;
     always @(negedge READY) ready_falls++;
 
@@ -223,7 +251,10 @@ module wb_sequencer_check_tb;
         bit   rose = 1'b0;
         int   falls;
         real  ready_time;
+        real  connect_time;
         real  final_value;
+        real  ya_final;
+        real  ya_settled;
         real  settled;
         real  step;
         real  range;
@@ -232,12 +263,18 @@ module wb_sequencer_check_tb;
             rose = READY === 1'b1;
         end
         check(rose, $sformatf("%s: READY rises within %0d cycles", name, READY_WAIT));
-        ready_time = ready_rise_time;
-        falls      = ready_falls;
+        ready_time   = ready_rise_time;
+        connect_time = connect_rise_time;
+        falls        = ready_falls;
         #FINAL_WAIT;
         recording   = 1'b0;
         final_value = OUT;
-        settled     = settled_time(VCM, final_value);
+        ya_final    = dut.ya;
+        settled     = settled_time(VCM, final_value, 1'b0, -1.0);
+
+        // The pin load barely moves YA's final value, so YA's value once
+        // connected stands for the value it held behind the open gate.
+        ya_settled  = settled_time(VCM, ya_final, 1'b1, connect_time);
         step        = final_value - VCM;
         range       = gain ? 100.0 : 10.0;
         check(rose && READY === 1'b1 && ready_falls == falls,
@@ -248,6 +285,11 @@ module wb_sequencer_check_tb;
                         name, step, VD * 1000.0, range));
         if (rose && settled >= 0.0)
             $display("%s: READY %0.3f us after OUT settled", name, (ready_time - settled) / 1000.0);
+        if (rose && ya_settled >= 0.0)
+            $display("%s: CONNECT %0.3f us after YA settled", name, (connect_time - ya_settled) / 1000.0);
+        check(rose && connect_time >= 0.0 && ya_settled >= 0.0 && ya_settled <= connect_time,
+              $sformatf("%s: YA settled to 0.1 %% of its held value before CONNECT rose at %0.3f us",
+                        name, connect_time / 1000.0));
         check(rose && settled >= 0.0 && settled <= ready_time,
               $sformatf("%s: OUT settled to 0.1 %% at %0.3f us, READY rose at %0.3f us",
                         name, settled / 1000.0, rose ? ready_time / 1000.0 : -1.0));
