@@ -148,5 +148,43 @@ class LoopMargin(unittest.TestCase):
                 self.assertLess(abs(found["ugf"] / float(ugf) - 1), 5e-3)
 
 
+# ------------------------------------------------------------------------------
+# Incremental slope
+# ------------------------------------------------------------------------------
+
+# parabolas bent up and down about 0.7 and 1.1 V put the worst slope at either
+# end of the sweep, with either sign; the last case is a plain gain
+SLOPE_CASES = {"0": (0, 0.845), "1": (0, -0.845), "2": (0, -0.845), "3": (0, 0.845), "4": (0, -0.1996008)}
+
+
+def slope_lines(log):
+    return {name: (float(faults), float(worst)) for name, faults, worst
+            in re.findall(r"(?m)^(?:case )?(\w+): faults = (\S+)(?: worst = (\S+))?$", log) if worst}
+
+
+class Slope(unittest.TestCase):
+
+    def test_known_sweeps(self):
+        # 200 Ohm into 100 kOhm, or 400 Ohm, a factor of 2 apart
+        for name, ohm, expected in (("divider_200", 200, -0.1996008), ("divider_400", 400, -0.3984064)):
+            with self.subTest(case=name):
+                circuit = f"* {name}\nvin in 0 0.9\nrseries in out {ohm}\nrload out mid 100k\nvmid mid 0 0.9\n"
+                status, log = run_deck("slope.sp", f"slope/{name}", circuit)
+                self.assertEqual(status, 0, f"{name} failed:\n{log}")
+                found = slope_lines(log)
+                for case, (faults, worst) in SLOPE_CASES.items():
+                    self.assertEqual(found[case][0], faults, f"case {case}")
+                    self.assertAlmostEqual(found[case][1], worst, delta=1e-6, msg=f"case {case}")
+                self.assertEqual(found["circuit"][0], 0)
+                self.assertAlmostEqual(found["circuit"][1], expected, delta=1e-5)
+                for faulty in ("uneven", "short", "truncated"):
+                    self.assertRegex(log, rf"(?m)^{faulty}: faults = [1-9]")
+
+    def test_missing_output_fails(self):
+        status, log = run_deck("slope.sp", "slope/missing", "* missing\nvin in 0 0.9\nrload in 0 100k\n")
+        self.assertTrue(status != 0 or re.search(r"(?m)^circuit: faults = [1-9]", log), log)
+        self.assertNotRegex(log, r"(?m)^circuit: faults = 0 ")
+
+
 if __name__ == "__main__":
     unittest.main()
