@@ -2,6 +2,8 @@
 # drawing.py: sky130 layers and drawing helpers for the layout scripts
 # ==============================================================================
 
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -335,6 +337,31 @@ def kit_cell(art, path, prefix, name):
     return cell
 
 
+class Device:
+    """A kit-drawn transistor placed by its diffusion's centre or lower left corner.
+
+    strips holds its first-metal source and drain contacts from left to right,
+    top and bottom its gate contacts above and below the diffusion.
+    """
+
+    def __init__(self, art, cell, x, y, anchor="corner"):
+        diffusion = db.Region(cell.shapes(art.index("diff"))).bbox()
+        if diffusion.empty():
+            raise LayoutError(f"{cell.name} has no diffusion")
+        origin = diffusion.center() if anchor == "centre" else diffusion.p1
+        place = db.Trans(db.Vector(x - origin.x, y - origin.y))
+        art.cell.insert(db.CellInstArray(cell.cell_index(), place))
+        self.x = x
+        self.diffusion = inside = place * diffusion
+        metal = sorted((place * shape.bbox() for shape in cell.shapes(art.index("met1")).each()),
+                       key=lambda shape: shape.left)
+        self.strips = [shape for shape in metal if shape.bottom >= inside.bottom and shape.top <= inside.top]
+        self.top = [shape for shape in metal if shape.bottom >= inside.top]
+        self.bottom = [shape for shape in metal if shape.top <= inside.bottom]
+        if len(self.strips) < 2 or len(self.strips) + len(self.top) + len(self.bottom) != len(metal):
+            raise LayoutError(f"{cell.name} has first metal that is neither a contact strip nor a gate contact")
+
+
 # ------------------------------------------------------------------------------
 # Implants and output
 # ------------------------------------------------------------------------------
@@ -349,6 +376,21 @@ def finish(art):
     if not clash.is_empty():
         raise LayoutError(f"n and p implants overlap at {clash.bbox().to_dtype(0.001)}")
     art.region("npc", art.npc.merged().sized(NPC_GAP).sized(-NPC_GAP))
+
+
+def command(name, build):
+    """The command line of a layout script: the kit devices' GDS in, the cell's GDS out."""
+    parser = argparse.ArgumentParser(description=f"Draw the layout of {name}.")
+    parser.add_argument("devices", type=Path, help="GDS of the kit-drawn devices")
+    parser.add_argument("output", type=Path, help="GDS to write")
+    args = parser.parse_args()
+    try:
+        layout = build(args.devices)
+    except LayoutError as error:
+        print(f"{name}.py: {error}", file=sys.stderr)
+        return 1
+    write(layout, args.output)
+    return 0
 
 
 def write(layout, path):

@@ -3,13 +3,11 @@
 # wb_hold.py: layout of the output hold wb_hold
 # ==============================================================================
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from drawing import TAP, Art, LayoutError, box, finish, kit_cell, write
+from drawing import TAP, Art, Device, LayoutError, box, command, finish, kit_cell
 
 # ------------------------------------------------------------------------------
 # Floorplan, in nm
@@ -51,28 +49,12 @@ GATE_BAR    = 330                     # height of a first-metal bar with via1 in
 # Kit-drawn devices
 # ------------------------------------------------------------------------------
 
-class Device:
-    """A kit-drawn transistor placed with its diffusion centred on (x, y).
-
-    strips holds the first-metal source and drain strips from left to right,
-    top and bottom the first-metal gate contacts above and below the diffusion.
-    """
-
-    def __init__(self, art, cell, x, y, fingers):
-        diffusion = db.Region(cell.shapes(art.index("diff"))).bbox()
-        centre = diffusion.center()
-        place = db.Trans(db.Vector(x - centre.x, y - centre.y))
-        art.cell.insert(db.CellInstArray(cell.cell_index(), place))
-        self.x = x
-        self.diffusion = place * diffusion
-        metal = [place * shape.bbox() for shape in cell.shapes(art.index("met1")).each()]
-        inside = self.diffusion
-        self.strips = sorted((shape for shape in metal if shape.bottom >= inside.bottom and shape.top <= inside.top),
-                             key=lambda shape: shape.left)
-        self.top = [shape for shape in metal if shape.bottom > inside.top]
-        self.bottom = [shape for shape in metal if shape.top < inside.bottom]
-        if len(self.strips) != fingers + 1:
-            raise LayoutError(f"{cell.name} has {len(self.strips)} source and drain strips, not {fingers + 1}")
+def transistor(art, cell, x, y, fingers):
+    """A kit transistor centred on (x, y), with one strip more than its fingers."""
+    placed = Device(art, cell, x, y, anchor="centre")
+    if len(placed.strips) != fingers + 1:
+        raise LayoutError(f"{cell.name} has {len(placed.strips)} source and drain strips, not {fingers + 1}")
+    return placed
 
 
 def strip_via(art, strip, low, high):
@@ -109,8 +91,8 @@ class SeriesWell:
 
     def __init__(self, art, cells, kind, x, fingers):
         self.art, self.x = art, x
-        self.device = Device(art, cells[f"series_{kind}"], x, 0, fingers)
-        self.ties = [Device(art, cells[f"tie_{kind}"], x + side * TIE_X, TIE_Y, 1) for side in (-1, 1)]
+        self.device = transistor(art, cells[f"series_{kind}"], x, 0, fingers)
+        self.ties = [transistor(art, cells[f"tie_{kind}"], x + side * TIE_X, TIE_Y, 1) for side in (-1, 1)]
         half = RING_X[kind]
         inner = box(x - half, RING_Y[0], x + half, RING_Y[1])
         self.sides = art.ring("p" if kind == "n" else "n", inner, metal=("bottom", "top", "left", "right"))
@@ -199,10 +181,10 @@ class PullGate:
 
     def __init__(self, art, cells):
         self.art = art
-        self.n = Device(art, cells["pull_n"], PULL_N_X, 0, 1)
-        self.p = Device(art, cells["pull_p"], PULL_P_X, 0, 1)
-        self.tie_n = Device(art, cells["tie_n"], PULL_N_X, TIE_Y, 1)
-        self.tie_p = Device(art, cells["tie_p"], PULL_P_X, TIE_Y, 1)
+        self.n = transistor(art, cells["pull_n"], PULL_N_X, 0, 1)
+        self.p = transistor(art, cells["pull_p"], PULL_P_X, 0, 1)
+        self.tie_n = transistor(art, cells["tie_n"], PULL_N_X, TIE_Y, 1)
+        self.tie_p = transistor(art, cells["tie_p"], PULL_P_X, TIE_Y, 1)
 
         # OUT on the outer strips, VCM on the inner ones
         self.columns = {"OUT": [self.n.strips[0], self.p.strips[1]], "VCM": [self.n.strips[1], self.p.strips[0]]}
@@ -329,19 +311,5 @@ def build(devices):
     return layout
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the layout of wb_hold.")
-    parser.add_argument("devices", type=Path, help="GDS of the kit-drawn transistors")
-    parser.add_argument("output", type=Path, help="GDS to write")
-    args = parser.parse_args()
-    try:
-        layout = build(args.devices)
-    except LayoutError as error:
-        print(f"wb_hold.py: {error}", file=sys.stderr)
-        return 1
-    write(layout, args.output)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("wb_hold", build))

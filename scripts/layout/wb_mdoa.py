@@ -3,14 +3,12 @@
 # wb_mdoa.py: layout of the multi-differential op-amp wb_mdoa
 # ==============================================================================
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from drawing import (FLIP_X, FLIP_Y, HEAD, MCON, MCON_SPACE, R0, R90, TAP, TURN, Art, LayoutError, Row, box,
-                     finish, frame, kit_cell, nm, rails, row_extent, write)
+                     command, finish, frame, kit_cell, nm, rails, row_extent)
 
 # ------------------------------------------------------------------------------
 # Kit-drawn devices
@@ -626,19 +624,5 @@ def build(devices):
     return layout
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the layout of wb_mdoa.")
-    parser.add_argument("devices", type=Path, help="GDS of the kit-drawn capacitor unit and resistor")
-    parser.add_argument("output", type=Path, help="GDS to write")
-    args = parser.parse_args()
-    try:
-        layout = build(args.devices)
-    except LayoutError as error:
-        print(f"wb_mdoa.py: {error}", file=sys.stderr)
-        return 1
-    write(layout, args.output)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("wb_mdoa", build))
