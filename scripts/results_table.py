@@ -17,6 +17,10 @@ is a sample the change is given as the change of its margin to the limits.
         --extracted build/signoff/wetbridge/spec/values.csv \\
         [--readme README.md]
 
+--spec, --schematic and --extracted each take several files, so that the
+rows of the drawn blocks' own configurations join those of the channel; a row
+found in two values files is an error.
+
 With --readme the table replaces the lines between the two marker lines
 BEGIN and END below in that file; otherwise it goes to standard output.
 """
@@ -79,6 +83,18 @@ def read_values(path):
     except OSError as err:
         raise TableError(f"{path}: {err}") from err
     return values
+
+
+def read_all_values(paths):
+    """read_values over several files, with every row in one of them alone."""
+    merged, found_in = {}, {}
+    for path in paths:
+        for row, points in read_values(path).items():
+            if row in found_in:
+                raise TableError(f"row {row} stands in both {found_in[row]} and {path}")
+            found_in[row] = path
+            merged[row] = points
+    return merged
 
 
 def margin(spec, value):
@@ -200,14 +216,14 @@ def replace_between_markers(text, block):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--spec", nargs="+", required=True, help="TOML files with [[spec]] rows")
-    parser.add_argument("--schematic", required=True, help="values.csv of the schematic run")
-    parser.add_argument("--extracted", required=True, help="values.csv of the extracted run")
+    parser.add_argument("--schematic", nargs="+", required=True, help="values.csv of the schematic runs")
+    parser.add_argument("--extracted", nargs="+", required=True, help="values.csv of the extracted runs")
     parser.add_argument("--readme", help="file whose marked table is replaced")
     parser.add_argument("--view", action="append", metavar="BENCH=TEXT",
                         help="view of a bench's figures where it is not the extracted op-amp")
     args = parser.parse_args(argv)
     try:
-        block = table(read_rows(args.spec), read_values(args.schematic), read_values(args.extracted),
+        block = table(read_rows(args.spec), read_all_values(args.schematic), read_all_values(args.extracted),
                       parse_views(args.view))
         if args.readme:
             with open(args.readme) as handle:

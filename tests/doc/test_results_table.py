@@ -159,6 +159,20 @@ class Table(unittest.TestCase):
         self.assertEqual(rt.main(["--spec", self.spec, "--schematic", self.sch,
                                   "--extracted", os.path.join(self.folder, "none.csv")]), 1)
 
+    def test_several_values_files_join(self):
+        other = write(self.folder, "other.csv", "row,where,value\nlater,tt,4.5\nlater,ss,-7.25\n")
+        merged = rt.read_all_values([self.sch, other])
+        self.assertEqual(merged["later"], [("tt", 4.5), ("ss", -7.25)])
+        self.assertIn("gain", merged)
+        self.assertEqual(rt.main(["--spec", self.spec, "--schematic", self.sch, other,
+                                  "--extracted", self.ext, other]), 0)
+
+    def test_row_in_two_values_files_fails(self):
+        with self.assertRaises(rt.TableError):
+            rt.read_all_values([self.sch, self.sch])
+        self.assertEqual(rt.main(["--spec", self.spec, "--schematic", self.sch, self.sch,
+                                  "--extracted", self.ext]), 1)
+
     def test_garbled_value_and_header_fail(self):
         bad = write(self.folder, "bad.csv", "row,where,value\ngain,tt,-0.1x\n")
         with self.assertRaises(rt.TableError):
