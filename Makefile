@@ -8,6 +8,8 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 SIGNOFF     ?= signoff
 CONFIG      := signoff/wetbridge.toml
 CONFIG_MDOA := signoff/wb_mdoa.toml
+# each drawn block alone, then the channel on the four extracted blocks
+CONFIGS     := $(CONFIG_MDOA) signoff/wb_feedback.toml signoff/wb_hold.toml signoff/wb_bias.toml $(CONFIG)
 
 export PDK_ROOT
 
@@ -25,17 +27,15 @@ all: wakeup
 wakeup: sequencer layout
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner tt
 
-# Both configurations run whatever the other gives, and the pending list is
+# Every configuration runs whatever the others give, and the pending list is
 # printed whatever the verdicts.
 test: test-sequencer test-benches test-model test-flow test-datasheet test-layout test-doc sequencer layout
 	status=0; \
-	$(SIGNOFF) run $(CONFIG_MDOA) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff: sequencer layout
-	$(SIGNOFF) run $(CONFIG_MDOA)
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"
@@ -106,14 +106,18 @@ test-doc:
 	$(PYTHON) tests/doc/test_results_table.py
 	$(PYTHON) tests/doc/test_crossings_table.py
 
-# the README's results table, from a schematic run and an extracted run
-RESULTS_SCHEMATIC ?= build/signoff/schematic/spec/values.csv
-RESULTS_EXTRACTED ?= build/signoff/wetbridge/spec/values.csv
+# the README's results table, from the schematic runs and the extracted runs
+# of the channel and of each drawn block
+RESULTS_BLOCKS    := wb_mdoa wb_feedback wb_hold wb_bias
+RESULTS_SCHEMATIC ?= build/signoff/schematic/spec/values.csv $(RESULTS_BLOCKS:%=build/signoff/schematic_%/spec/values.csv)
+RESULTS_EXTRACTED ?= build/signoff/wetbridge/spec/values.csv $(RESULTS_BLOCKS:%=build/signoff/%/spec/values.csv)
 results-table:
 	$(PYTHON) scripts/results_table.py --spec signoff/wetbridge.limits.toml signoff/wetbridge.toml \
+	    $(RESULTS_BLOCKS:%=signoff/%.limits.toml) \
 	    --schematic $(RESULTS_SCHEMATIC) --extracted $(RESULTS_EXTRACTED) --readme README.md \
 	    --view "model=model against extracted" --view "sequencer=RTL with the model, gates" \
-	    --view "flow=routed sequencer"
+	    --view "flow=routed sequencer" --view "follower=op-amp alone" --view "divider=gain network alone" \
+	    --view "hold=hold alone"
 
 # ------------------------------------------------------------------------------
 # Layout matching and picture
@@ -121,23 +125,33 @@ results-table:
 
 LAYOUT_GDS    ?= build/layout/wb_mdoa.gds
 LAYOUT_CELL   ?= wb_mdoa
+STRING_GDS    ?= build/layout/wb_feedback.gds
 
-.PHONY: test-layout check-matching layout-picture
+.PHONY: test-layout check-matching check-string layout-picture
 
-# the drawn cell must exist, so a missing layout fails here
+# the drawn cells must exist, so a missing layout fails here
 test-layout: layout
 	$(PYTHON_EXE) tests/layout/test_check_matching.py
+	$(PYTHON_EXE) tests/layout/test_check_string.py
 	$(PYTHON_EXE) tests/layout/test_plot_layout.py
 	@test -f $(LAYOUT_GDS) || { echo "test-layout: $(LAYOUT_GDS) is not built"; exit 1; }
 	$(PYTHON_EXE) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
+	@test -f $(STRING_GDS) || { echo "test-layout: $(STRING_GDS) is not built"; exit 1; }
+	$(PYTHON_EXE) tests/layout/check_string.py $(STRING_GDS)
 
 # the check alone, for the layout fault of signoff/wb_mdoa.toml; the layout is
 # rebuilt first when its script has changed
 check-matching: layout
 	$(PYTHON_EXE) tests/layout/check_matching.py $(LAYOUT_GDS) --top $(LAYOUT_CELL)
 
-layout-picture: $(LAYOUT_GDS)
-	$(PYTHON_EXE) scripts/layout/plot_layout.py $(LAYOUT_GDS) --top $(LAYOUT_CELL) --output doc/wb_mdoa_layout.png
+check-string: $(STRING_GDS)
+	$(PYTHON_EXE) tests/layout/check_string.py $(STRING_GDS)
+
+layout-picture: layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON_EXE) scripts/layout/plot_layout.py $(LAYOUT_BUILD)/$$cell.gds --top $$cell \
+	        --output doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -179,14 +193,23 @@ crossings: sequencer layout
 	    --out build/signoff/crossings || status=1; \
 	$(SIGNOFF) sim sweeps/crossings_mdoa.toml follower --corner $(CROSSINGS) --samples 0 \
 	    --out build/signoff/crossings_mdoa || status=1; \
+	$(SIGNOFF) sim sweeps/crossings_feedback.toml divider --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings_feedback || status=1; \
+	$(SIGNOFF) sim sweeps/crossings_hold.toml hold --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings_hold || status=1; \
+	$(SIGNOFF) sim sweeps/crossings_bias.toml startup --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings_bias || status=1; \
 	$(MAKE) crossings-table || status=1; \
 	exit $$status
 
-# doc/crossings.rst from the two runs of make crossings
+# doc/crossings.rst from the runs of make crossings
 crossings-table:
 	$(PYTHON) scripts/crossings_table.py --corners sweeps/corners.toml \
 	    --part channel signoff/wetbridge.limits.toml,signoff/wetbridge.toml build/signoff/crossings/spec/values.csv \
 	    --part op-amp signoff/wb_mdoa.limits.toml build/signoff/crossings_mdoa/spec/values.csv \
+	    --part "gain network" signoff/wb_feedback.limits.toml build/signoff/crossings_feedback/spec/values.csv \
+	    --part hold signoff/wb_hold.limits.toml build/signoff/crossings_hold/spec/values.csv \
+	    --part reference signoff/wb_bias.limits.toml build/signoff/crossings_bias/spec/values.csv \
 	    --command "make crossings" --output doc/crossings.rst \
 	    --listed "supply_active=the specification sets this limit at tt alone; the current at every corner is for the datasheet (design review L3)"
 
