@@ -186,7 +186,7 @@ CROSSINGS_BENCHES := gain startup stability swing noise supply wakeup_g10 wakeup
 
 .PHONY: crossings gain-rc crossings-table
 
-# each block's shortest bench at the crossings of the ranges, extracted op-amp
+# each block's shortest bench at the crossings of the ranges, four blocks extracted
 crossings: sequencer layout
 	status=0; \
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0 \
@@ -213,7 +213,7 @@ crossings-table:
 	    --command "make crossings" --output doc/crossings.rst \
 	    --listed "supply_active=the specification sets this limit at tt alone; the current at every corner is for the datasheet (design review L3)"
 
-# gain with the op-amp extracted with wire resistance as well as capacitance
+# gain with the op-amp and the string extracted with wire resistance as well as capacitance
 gain-rc: layout
 	$(SIGNOFF) sim sweeps/gain_rc.toml gain --corner tt,ss,ff --samples 0 --out build/signoff/gain_rc
 

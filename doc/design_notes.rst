@@ -239,6 +239,32 @@ combined models, or from ``signoff sim`` on the named bench.
   sample cannot be run alone, samples 1 to 26 run and the plot takes the
   last.
 
+1.10 Gain network, hold and reference drawn
+-------------------------------------------
+
+- The string's units are drawn by Magic's generator one cell at a time. Side
+  by side at the generator's own 6.21 um pitch, the rpm and psdm implants of
+  neighbouring cells left gaps of 0.08 um, which failed DRC. The layout script
+  now draws each row's implants as one shape, as the generator does for an
+  array.
+- Every link of the string runs in the channel between two rows, so the string
+  must end in the channel where it starts. TOP therefore leaves unit 50 from
+  the inside of the array on third metal. Four links (units 7 to 8, 8 to 9, 28
+  to 29 and 49 to 50) could not be drawn as neighbours and run on second-metal
+  jumpers of about 3.1 to 3.7 Ohm each, against about 0.08 Ohm for the others.
+  None of them is in series with unit 1 alone.
+- The hold's slope bench first ran at the channel's reltol of 1e-4. The
+  difference of two points 10 mV apart then carried about 0.02 % of numerical
+  noise, a tenth of the figure. The deck sets reltol to 1e-7 and vntol to
+  1e-10, and tighter settings gave the same answer.
+- At l=0.15 Magic's transistor generator contacts the gates of a multi-finger
+  device above and below in turn, whatever is asked. Each series device of the
+  hold therefore has a gate bar above and below, joined round its left end.
+- The reference's start-up row first ran with the op-amps' schematic as its
+  load (enable_us 2.14 us at tt), while the channel loads it with the drawn
+  op-amps (2.49 us). ``signoff/wb_bias.toml`` lists the drawn op-amp as well,
+  so the block's row sees the load that the channel gives it.
+
 2 Recorded attempts at missed rows
 ==================================
 
@@ -311,3 +337,13 @@ Each attempt at a missed row is listed with the run that measured it.
   gave as its floor; the locked row reads only the phase margin, and the
   wake-up rows, which the bandwidth sets, are met on the extracted
   netlist.
+- The locked divider row has mismatch samples and no list of corners, so
+  signoff runs it at tt alone. The project row ``divider_extremes`` of
+  ``signoff/wb_feedback.toml`` holds the same figure over the same samples at
+  ss and ff.
+- The planted fault that put the NMOS gate of tap T10 on G100 cannot be drawn
+  alone, because each half of the drawn NMOS row joins its eight gates on one
+  poly spine. It is replaced by ``nmos_taps_swapped``, a slip in the layout
+  script's region table that exchanges the taps of the whole NMOS row, planted
+  in the netlist and the script together. The gain-10 tap fault is planted
+  the same way (design review P7).

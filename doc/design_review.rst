@@ -12,7 +12,8 @@ was then read as netlists and waveforms and run at crossings of the ranges
 (cases L1 to L5), and the plan of the drawn op-amp and the model was read for
 faults between the parts (cases P1 to P5). The landed channel was run again as
 a user would run it (cases L6 to L9), and the plan for every block drawn and
-the chopped mode was read against the landed netlists (cases P6 to P10). Each row gives the case that fails, its severity, the change made
+the chopped mode was read against the landed netlists (cases P6 to P10). Each
+row gives the case that fails, its severity, the change made
 and the bench or run that covers it.
 Where a bench is named, it is a bench of ``signoff/wetbridge.toml`` and runs at
 tt, ss and ff in CI unless stated otherwise.
@@ -297,8 +298,11 @@ The findings and their cover are listed in the following table.
        patch changes nothing simulated or breaks LVS.
      - serious
      - Each fault patches the netlist and the layout script of the string
-       together, and its build rebuilds the layout before the run.
-     - The faults ``gain10_tap_one_unit_high`` and ``tap10_gate_on_g100`` of
+       together, and its build rebuilds the layout before the run. The gate
+       of T10 alone on G100 cannot be drawn, because each half of the drawn
+       NMOS row shares one poly spine, so that fault became
+       ``nmos_taps_swapped``, the NMOS row's taps exchanged.
+     - The faults ``gain10_tap_one_unit_high`` and ``nmos_taps_swapped`` of
        ``signoff/wetbridge.toml``.
    * - P8
      - CHOP synchronised like GAIN and cleared in reset would flip every

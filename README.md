@@ -137,18 +137,18 @@ The two commands are listed in the following table. Both build what they need fr
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Synthesises the sequencer, draws the op-amp and simulates the whole IP waking up at gain 100 and +5 mV at tt, printing settle_us, ready_error_pct and ready_margin_us |
-| `make test` | The CI job: unit tests of the netlist generator, the bench measurements, the model bench, the flow's report reader, the datasheet's readers, the layout matching check and the results-table writer, the Icarus smoke test on the RTL and on the gate netlist, the layout built from source, then `signoff run signoff/wb_mdoa.toml` and `signoff run signoff/wetbridge.toml` (which runs the model bench, the sequencer benches and the stock flow among its benches), and the pending list |
+| `make`      | Synthesises the sequencer, draws the four analog blocks and simulates the whole IP waking up at gain 100 and +5 mV at tt, printing settle_us, ready_error_pct and ready_margin_us |
+| `make test` | The CI job: unit tests of the netlist generator, the bench measurements, the sampled noise figures, the model bench, the flow's report reader, the datasheet's readers, the layout checks and the results-table writer, the Icarus smoke test on the RTL and on the gate netlist, the four layouts built from source and checked for matching, then `signoff run` on `signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml`, `signoff/wb_bias.toml` and `signoff/wetbridge.toml` (which runs the model bench, the sequencer benches and the stock flow among its benches), and the pending list |
 
 Other targets serve the design and are not part of CI.
 
 | Target              | What it does |
 |---------------------|--------------|
-| `make layout`       | Draws `build/layout/wb_mdoa.gds` |
+| `make layout`       | Draws `build/layout/CELL.gds` for wb_mdoa, wb_feedback, wb_hold and wb_bias |
 | `make test-layout`  | Tests of the matching check and the picture script, then the check on the built GDS |
-| `make layout-picture` | Writes `doc/wb_mdoa_layout.png` from the built GDS |
+| `make layout-picture` | Writes `doc/CELL_layout.png` of each drawn block from the built GDS |
 | `make crossings`    | The benches of each block at the seven crossings of `sweeps/corners.toml`, into `build/signoff/crossings` and `build/signoff/crossings_mdoa` |
-| `make gain-rc`      | The gain bench with wb_mdoa extracted with resistance and capacitance, into `build/signoff/gain_rc` |
+| `make gain-rc`      | The gain bench with wb_mdoa and wb_feedback extracted with resistance and capacitance, into `build/signoff/gain_rc` |
 | `make results-table` | Rewrites the results table of this README from `build/signoff/schematic` and `build/signoff/wetbridge` |
 | `make sequencer-bench` | The self-checking testbench of the sequencer around the model and the reset test, printing failures and reset_unknowns |
 | `make flow`         | The sequencer through the stock OpenROAD flow into `build/flow` (section 4.2) |
@@ -163,7 +163,7 @@ Other targets serve the design and are not part of CI.
 | offset     | operating points at zero and +-5 mV, gain 100, 30 mismatch samples | input_offset_mv |
 | swing      | DC sweep of the input from -7.8 to 7.8 mV at gain 100, 1.71 V | out_high_v, out_low_v |
 | cmrr       | AC at 1 kHz, gain 10, common mode on both bridge ends, 30 samples | cmrr_db |
-| noise      | .noise at 1 kHz, gain 100, bridge arms included | input_nv_per_rthz |
+| noise      | .noise from 0.1 Hz to 100 MHz at 20 points a decade, gain 100, bridge arms included; `scripts/noise_bands.py` integrates the spectrum that the deck writes | input_nv_per_rthz (at 1 kHz), sample_uv, lf_uv |
 | drift      | offset at -20 and 85 C, 30 samples | offset_drift_uv_per_c |
 | stability  | loop gain by Tian's method, outer loop in both ranges held and released, XB alone as a follower | pm_outer_deg, pm_inner_deg |
 | wakeup     | whole IP with the sequencer's transistors and a kit inverter on READY, gain 100, +5 mV | settle_us, ready_error_pct, ready_margin_us, overshoot_v, overshoot_pct, release_us, ya_settle_us, pin_settle_us |
@@ -175,6 +175,11 @@ Other targets serve the design and are not part of CI.
 | sequencer  | command (`make -s sequencer-bench`), no corner: `tests/rtl/wb_sequencer_check_tb.sv` around the model and `tests/rtl/wb_sequencer_reset_tb.sv` on the RTL and the gate netlist | failures, reset_unknowns |
 | flow       | command (`make -s flow` and `scripts/flow_figures.py`), no corner: the stock flow's routed sequencer | setup_slack_ns, hold_slack_ns, drc_violations |
 | follower   | (`signoff/wb_mdoa.toml`) one op-amp as a unity-gain follower, loaded as XA | pm_deg, ugf_mhz |
+| divider    | (`signoff/wb_feedback.toml`) the string at gain 100 with TOP at 0.4 and 1.4 V, FB loaded by one input device of XB, 30 mismatch samples | error_g100_pct |
+| hold       | (`signoff/wb_hold.toml`) DC sweep of IN from 0.25 to 1.55 V in 10 mV steps into the pin load, series gate connected | error_pct, hold_ohm_085, hold_ohm_095, hold_ohm_110 |
+| startup    | (`signoff/wb_bias.toml`) the same deck as the channel's, with the reference drawn and loaded by the drawn op-amps | enable_us, ramp_us |
+
+sample_uv is the noise that one sample of OUT holds, referred to the input: the output noise integrated from 0.1 Hz to 100 MHz, over the gain at 10 Hz. lf_uv is the input noise from 0.1 to 10 Hz of samples taken at 100 bursts a second: the spectrum in that band plus every image of the band at multiples of 100 Hz, which the sampling folds into it. Both are estimates from .noise, because ngspice's devices make no noise in a transient.
 
 Settling is the last exit of OUT from a band of 0.1 % of its step from VCM to its final value, counted from EN; it is written once in `benches/wb_settling.ctl` and included by the decks. ready_margin_us is the time from that exit to the rise of READY, so a negative margin means READY rose on an unsettled output. overshoot_v is the peak of OUT beyond its final value after CONNECT. release_us, ya_settle_us and pin_settle_us are the times from which the sequencer's counts are set: the reset released after EN, YA inside 0.1 % of its value in the last microsecond before PULL falls, and OUT inside 0.1 % after CONNECT. The rows ready_settled, ready_settled_g100, ready_settled_g10 and ready_settled_g10_hot of `signoff/wetbridge.toml` hold every margin at zero or more.
 
@@ -199,14 +204,14 @@ The sources are arranged as follows.
 | `model/`          | The real-number SystemVerilog model, one module a block, and `files.f`, which lists it with the RTL |
 | `flow/`           | Settings, constraints and hooks of the stock OpenROAD flow of the sequencer |
 | `scripts/`        | Yosys script, the generator that turns the gate netlist into a SPICE subcircuit of kit cells, the model bench, the flow script and its report reader, the results-table writer and the datasheet's plot script |
-| `scripts/layout/` | The layout script of wb_mdoa, the Magic script of its capacitor and resistor cells, and the picture script |
+| `scripts/layout/` | The layout script of each drawn block with the Magic script of its kit devices, the shared layers and drawing helpers (`drawing.py`), and the picture script |
 | `benches/`        | ngspice decks, the shared wake-up body, the settling, overshoot and phase-margin measurements, the bridge, load and control fixtures, the model's block decks and testbench (`model/`) and the decks of the datasheet's curves (`datasheet/`) |
-| `signoff/`        | Sign-off configurations of the channel and the op-amp, the locked limits and the pending list |
+| `signoff/`        | Sign-off configurations of the channel and of each drawn block, the locked limits and the pending list |
 | `sweeps/`         | Configurations of the runs outside CI: the crossings of the ranges, the resistance-extracted gain run and the datasheet's curves |
 | `tests/`          | Icarus smoke test, self-checking testbench and reset test of the sequencer (`rtl/`), unit tests of the generator (`sequencer/`), of the bench measurements (`benches/`), of the model bench (`model/`), of the flow's report reader (`flow/`), of the layout checks (`layout/`) and of the results table and the datasheet's readers (`doc/`), the test inputs the project writes (`cases/`) and the planted faults (`faults/`) |
 | `doc/`            | Datasheet with its curves, design review table, design notes, the crossings table and the layout picture |
 
-The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layout `build/layout/wb_mdoa.gds` are generated by `make sequencer` and `make layout` and are not committed.
+The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layouts `build/layout/*.gds` are generated by `make sequencer` and `make layout` and are not committed.
 
 ## 6 Status
 
@@ -218,8 +223,8 @@ The planted faults of `signoff/wetbridge.toml` are listed in the following table
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
-| gain10_tap_one_unit_high | the gain-10 range gates take the string one unit above tap T10 | gain_error_g10 |
-| tap10_gate_on_g100 | the NMOS gate of tap T10 takes G100 in place of G100_N, so both taps reach FB at gain 100 | gain_error_g100 |
+| gain10_tap_one_unit_high | the gain-10 range gates take the string one unit above tap T10, in the string's netlist and layout script alike | gain_error_g10 |
+| nmos_taps_swapped | the NMOS row of the range gates takes the two taps the wrong way round, in the string's netlist and layout script alike, so both taps reach FB in either range | gain_error_g100 |
 | connect_on_pull_count | CONNECT is compared against the PULL count, so the pull gate and the series gate switch on one edge | sequencer_bench |
 
 The second fault moves a parameter of the model: the gain error at gain 100 that the `model` bench reads from its operating points goes from -0.54 % to -23.2 % at tt. Run once on a patched copy (`signoff sim signoff/wetbridge.toml model --corner tt`, outside CI), the model bench also missed its own row there, at +15.4 %; that miss was not examined further. CI catches the fault by the gain row alone, whose bench is an operating point.
