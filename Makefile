@@ -186,14 +186,15 @@ CROSSINGS_BENCHES := gain startup stability swing noise supply wakeup_g10 wakeup
 
 .PHONY: crossings gain-rc crossings-table
 
-# each block's shortest bench at the crossings of the ranges, four blocks extracted
+# each block's shortest bench at the crossings of the ranges, four blocks
+# extracted; the divider's row is a worst over mismatch samples, so it keeps them
 crossings: sequencer layout
 	status=0; \
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/signoff/crossings || status=1; \
 	$(SIGNOFF) sim sweeps/crossings_mdoa.toml follower --corner $(CROSSINGS) --samples 0 \
 	    --out build/signoff/crossings_mdoa || status=1; \
-	$(SIGNOFF) sim sweeps/crossings_feedback.toml divider --corner $(CROSSINGS) --samples 0 \
+	$(SIGNOFF) sim sweeps/crossings_feedback.toml divider --corner $(CROSSINGS) --samples 30 \
 	    --out build/signoff/crossings_feedback || status=1; \
 	$(SIGNOFF) sim sweeps/crossings_hold.toml hold --corner $(CROSSINGS) --samples 0 \
 	    --out build/signoff/crossings_hold || status=1; \

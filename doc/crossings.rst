@@ -7,8 +7,9 @@ Crossings of the ranges
 
 The run ``make crossings`` simulated the benches below once at each crossing of
 process, supply, temperature and passives that the specification's ranges
-allow, on the extracted op-amp and the final counts of the sequencer, with
-no mismatch samples. Where a row sets its own supply or temperature
+allow, on the four extracted blocks and the final counts of the sequencer.
+A row over mismatch samples gives its worst sample, and the other rows ran
+with none. Where a row sets its own supply or temperature
 (``at`` in the configuration) and that setting differs from the
 crossing's, the run was not at the crossing and the cell reads n/a.
 The crossings are these:
@@ -35,40 +36,40 @@ The crossings are these:
      - fs_cold_low
    * - function_typ
      - -2 to 2 %
-     - -0.768
-     - -0.7261
-     - -0.7871
-     - -0.7652
-     - -0.6808
-     - -0.8752
-     - -0.6825
+     - -0.7664
+     - -0.7249
+     - -0.7855
+     - -0.764
+     - -0.6788
+     - -0.874
+     - -0.6803
    * - function
      - -2 to 2 %
-     - -0.768
-     - -0.7261
-     - -0.7871
-     - -0.7652
-     - -0.6808
-     - -0.8752
-     - -0.6825
+     - -0.7664
+     - -0.7249
+     - -0.7855
+     - -0.764
+     - -0.6788
+     - -0.874
+     - -0.6803
    * - gain_error_g10
      - -1 to 1 %
-     - -0.07059
-     - -0.03951
-     - -0.09046
-     - -0.1579
-     - -0.007828
+     - -0.07069
+     - -0.0391
+     - -0.08934
+     - -0.1586
+     - -0.007475
      - -0.1188
-     - -0.07846
+     - -0.07684
    * - gain_error_g100
      - -2 to 2 %
-     - -0.618
-     - -0.598
-     - -0.6533
-     - -0.6268
-     - -0.5373
-     - -0.7382
-     - -0.5513
+     - -0.6169
+     - -0.5969
+     - -0.6519
+     - -0.6257
+     - -0.5359
+     - -0.7374
+     - -0.5495
    * - swing_high
      - 1.55 V or more
      - 1.57
@@ -89,40 +90,40 @@ The crossings are these:
      - 0.1647
    * - wakeup
      - 40 us or less
-     - 27.32
-     - 25.89
-     - 25.54
-     - 25.41
-     - 27.44
-     - 26.68
-     - 26.16
+     - 27.28
+     - 25.86
+     - 25.5
+     - 25.38
+     - 27.43
+     - 26.65
+     - 26.14
    * - noise
      - 80 nV/rtHz or less
-     - 60.92
-     - 59.53
-     - 52.98
-     - 52.95
-     - 61.46
-     - 59.89
-     - 53.88
+     - 60.9
+     - 59.51
+     - 52.97
+     - 52.94
+     - 61.44
+     - 59.87
+     - 53.86
    * - supply_active
      - 450 uA or less
-     - 363.7
-     - 456.8 miss
-     - 390.2
-     - 410.3
-     - 351.8
-     - 394.4
-     - 352
+     - 364.7
+     - 458.2 miss
+     - 391.8
+     - 411.8
+     - 352.8
+     - 395.5
+     - 353.4
    * - supply_off
      - 200 nA or less
-     - 9.333
-     - 13.81
-     - 3.319
-     - 3.302
-     - 11.74
-     - 15.77
-     - 2.863
+     - 9.135
+     - 13.64
+     - 3.372
+     - 3.369
+     - 11.55
+     - 15.6
+     - 2.917
    * - sequencer_leakage
      - reported
      - 0.6327
@@ -134,76 +135,94 @@ The crossings are these:
      - 0.5668
    * - stability_outer
      - 45 deg or more
-     - 77.52
-     - 73.56
-     - 73.26
-     - 73.09
-     - 77.76
-     - 75.54
-     - 75.65
+     - 77.3
+     - 73.24
+     - 72.93
+     - 72.8
+     - 77.49
+     - 75.26
+     - 75.4
    * - stability_inner
      - 45 deg or more
-     - 74.17
-     - 63.14
-     - 61.23
-     - 60.34
-     - 74.88
-     - 67.92
-     - 67.7
+     - 74.23
+     - 63.31
+     - 61.42
+     - 60.38
+     - 75.05
+     - 68.05
+     - 67.82
    * - startup_enable
      - 10 us or less
-     - 0.2243
-     - 0.2372
-     - 2.434
-     - 2.511
-     - 0.166
-     - 0.175
-     - 2.862
+     - 0.3011
+     - 0.1736
+     - 2.393
+     - 2.474
+     - 0.2503
+     - 0.2272
+     - 2.812
    * - startup_ramp
      - 10 us or less
      - 0
-     - 0.03716
-     - 0.5255
-     - 0.7691
+     - 0.02542
+     - 0.4462
+     - 0.7385
      - 0
-     - 0.08727
-     - 0.7137
+     - 0.07304
+     - 0.6997
    * - wakeup_g10
      - 20 us or less
-     - 7.135
-     - 6.945
-     - 6.906
-     - 6.895
-     - 7.145
-     - 7.043
-     - 6.992
+     - 7.146
+     - 6.948
+     - 6.908
+     - 6.898
+     - 7.147
+     - 7.049
+     - 6.996
    * - ready_settled_g100
      - 0 us or more
-     - 1.181
-     - 2.612
-     - 2.963
-     - 3.089
-     - 1.063
-     - 1.822
-     - 2.344
+     - 1.222
+     - 2.647
+     - 3.005
+     - 3.125
+     - 1.068
+     - 1.853
+     - 2.366
    * - ready_settled_g10
      - 0 us or more
-     - 0.3685
-     - 0.5578
-     - 0.5969
-     - 0.6087
-     - 0.3579
-     - 0.4593
-     - 0.5115
+     - 0.3575
+     - 0.555
+     - 0.5954
+     - 0.6053
+     - 0.3554
+     - 0.4538
+     - 0.5072
    * - ready_settled_g10_hot
      - 0 us or more
-     - 0.3685
-     - 0.5578
+     - 0.3575
+     - 0.555
      - n/a
      - n/a
-     - 0.3579
-     - 0.4593
+     - 0.3554
+     - 0.4538
      - n/a
+   * - noise_sample
+     - reported
+     - 10.94
+     - 11.95
+     - 9.983
+     - 10.04
+     - 10.98
+     - 11.32
+     - 9.637
+   * - noise_lf
+     - reported
+     - 5.293
+     - 5.7
+     - 4.809
+     - 4.834
+     - 5.316
+     - 5.439
+     - 4.675
 
 .. list-table:: op-amp
    :header-rows: 1
@@ -226,6 +245,72 @@ The crossings are these:
      - 69.48
      - 62.65
      - 62.62
+
+.. list-table:: gain network
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_low
+     - ss_passives_low
+     - ff_passives_high
+     - sf_hot_low
+     - fs_cold_low
+   * - divider
+     - -2 to 2 %
+     - -0.7466
+     - -0.7538
+     - -0.7642
+     - -0.7642
+     - -0.7465
+     - -0.7488
+     - -0.7589
+
+.. list-table:: hold
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_low
+     - ss_passives_low
+     - ff_passives_high
+     - sf_hot_low
+     - fs_cold_low
+   * - hold
+     - -1 to 1 %
+     - -0.06688
+     - -0.04492
+     - -0.09497
+     - -0.2171
+     - -0.0345
+     - -0.05816
+     - -0.1061
+
+.. list-table:: reference
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_low
+     - ss_passives_low
+     - ff_passives_high
+     - sf_hot_low
+     - fs_cold_low
+   * - startup
+     - 10 us or less
+     - 0.3011
+     - 0.1736
+     - 2.393
+     - 2.474
+     - 0.2503
+     - 0.2272
+     - 2.812
 
 Rows outside their limits at a crossing:
 

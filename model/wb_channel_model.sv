@@ -28,10 +28,10 @@ module wb_channel_model (
     // (signoff sim signoff/wetbridge.toml model --corner tt); the bench
     // passes the figures of the corner under test as plusargs.
     real step_ns   = 2.0;
-    real out_ohm   = 836.0;
-    real off_na    = 0.16;
-    real waking_ua = 367.4;
-    real active_ua = 372.4;
+    real out_ohm   = 834.4;
+    real off_na    = 6.19;
+    real waking_ua = 368.6;
+    real active_ua = 373.6;
 
     initial begin
         void'($value$plusargs("wb_step_ns=%f", step_ns));
@@ -82,10 +82,10 @@ module wb_channel_model (
     // tt figures of the model bench
     wb_mdoa_model #(
         .NAME      ("xa"),
-        .GBW_MHZ   (4.31),
-        .P2_MHZ    (7.68),
-        .SLEW_UP   (2.31),
-        .SLEW_DOWN (2.83),
+        .GBW_MHZ   (4.33),
+        .P2_MHZ    (7.65),
+        .SLEW_UP   (2.32),
+        .SLEW_DOWN (2.85),
         .START_V   (0.021),
         .LAG_US    (0.44)
     ) xa (
@@ -102,10 +102,10 @@ module wb_channel_model (
 
     wb_mdoa_model #(
         .NAME      ("xb"),
-        .GBW_MHZ   (4.43),
-        .P2_MHZ    (10.49),
-        .SLEW_UP   (2.34),
-        .SLEW_DOWN (3.74),
+        .GBW_MHZ   (4.44),
+        .P2_MHZ    (10.61),
+        .SLEW_UP   (2.35),
+        .SLEW_DOWN (3.76),
         .START_V   (0.001),
         .LAG_US    (0.34)
     ) xb (

@@ -20,7 +20,7 @@ module wb_hold_model (
     output real  CURRENT
 );
 
-    real series_ohm  = 51.0;     // tt figures of the model bench
+    real series_ohm  = 50.5;     // tt figures of the model bench
     real pull_ohm    = 806.0;
     real load_ohm    = 100e3;
     real load_pf     = 5.0;

@@ -8,10 +8,10 @@
 // the integrator limited to the slew rates and the output range.
 module wb_mdoa_model #(
     parameter string NAME         = "xa",
-    parameter real   GBW_MHZ      = 4.31,
-    parameter real   P2_MHZ       = 7.68,
-    parameter real   SLEW_UP      = 2.31,    // V/us
-    parameter real   SLEW_DOWN    = 2.83,    // V/us
+    parameter real   GBW_MHZ      = 4.33,
+    parameter real   P2_MHZ       = 7.65,
+    parameter real   SLEW_UP      = 2.32,    // V/us
+    parameter real   SLEW_DOWN    = 2.85,    // V/us
     parameter real   START_V      = 0.021,
     parameter real   LAG_US       = 0.44
 ) (
