@@ -324,6 +324,12 @@ Each attempt at a missed row is listed with the run that measured it.
   READY change on cycles 4, 5 and 6 at gain 10 and 21, 22 and 27 at gain 100,
   against 2, 3, 5 and 16, 17, 23 in the plan,
   which lengthens the wake-up at gain 100 by about 4 us.
+  With all four blocks extracted, ``make crossings`` and the CI corners gave
+  YA at 5.26 us at gain 10 (ss at 85 C) and 18.77 us at gain 100 (ss at
+  85 C, these counts), and the pin at 0.644 us and 3.93 us (ff, 85 C and
+  1.89 V with high passives). By the same formula they give the same counts,
+  so the RTL keeps the times it was set from. The smallest READY margin is
+  then 0.355 us, at gain 10 on that last crossing.
 - Each input pair sits in its own isolated p-well in a deep n-well, with its
   body tied to its own tail, and each tail is two parallel strings of eight
   w=46 l=0.9 devices instead of one stack of four w=72 l=2. This holds the

@@ -12,7 +12,8 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 # the lowest CMRR at 1 kHz of the 30 samples at tt of the cmrr row, extracted
-CMRR_SAMPLE  = 26
+CMRR_SAMPLE  = 20
+DRAWN        = ("wb_mdoa", "wb_feedback", "wb_hold", "wb_bias")
 SWING_SLOPE  = 98         # V/V, the swing bench's incremental gain at gain 100
 NOISE_LIMIT  = 80e-9      # V/rtHz at 1 kHz
 CMRR_LIMIT   = 66         # dB at 1 kHz
@@ -70,8 +71,8 @@ def read_corner(folder):
     raise DataError(f"{path}: no line '* run at CORNER, VDD V, TEMP C' at the top")
 
 
-def op_amp_view(runs, cell="wb_mdoa"):
-    """'extracted' or 'schematic', from the netlist that the run used."""
+def cell_view(runs, cell):
+    """'extracted' or 'schematic', from the netlist of one cell that the run used."""
     netlists = os.path.join(runs, "netlists")
     extracted = os.path.isfile(os.path.join(netlists, f"{cell}.spice"))
     schematic = os.path.isfile(os.path.join(netlists, f"{cell}.schematic.spice"))
@@ -79,6 +80,16 @@ def op_amp_view(runs, cell="wb_mdoa"):
         raise DataError(f"{netlists}: expected exactly one netlist of {cell}, "
                         f"extracted or schematic")
     return "extracted" if extracted else "schematic"
+
+
+def blocks_view(runs, cells=DRAWN):
+    """Which drawn blocks the run simulated extracted, in words for a footnote."""
+    extracted = [cell for cell in cells if cell_view(runs, cell) == "extracted"]
+    if len(extracted) == len(cells):
+        return "every analog block extracted from layout"
+    if not extracted:
+        return "every analog block from its schematic"
+    return f"{', '.join(extracted)} extracted from layout, the other blocks from their schematics"
 
 
 # ------------------------------------------------------------------------------
@@ -272,8 +283,7 @@ def read_cmrr(runs, sample=None):
 
 def footnote(figure, corner, view, command, bench):
     name, vdd, temp = corner
-    view_text = "op-amp extracted from layout" if view == "extracted" else "op-amp schematic"
-    text = (f"{name}, {vdd:g} V, {temp:g} C, {view_text}\n"
+    text = (f"{name}, {vdd:g} V, {temp:g} C, {view}\n"
             f"{command} (signoff sim sweeps/datasheet.toml {bench} --corner {name})")
     figure.text(0.01, 0.01, text, fontsize=7, color="0.35", ha="left", va="bottom")
 
@@ -391,7 +401,7 @@ def main(argv=None):
 
     # every curve is read before any file is written
     try:
-        view = op_amp_view(args.runs)
+        view = blocks_view(args.runs)
         wakeup = read_wakeup(args.runs)
         transfer = read_transfer(args.runs)
         noise = read_noise(args.runs)

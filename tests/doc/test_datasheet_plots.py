@@ -139,19 +139,29 @@ class Runs(unittest.TestCase):
     def test_corner_and_view(self):
         folder = dp.run_folder(self.runs, "transfer", "tt")
         self.assertEqual(dp.read_corner(folder), ("tt", 1.8, 25.0))
-        self.assertEqual(dp.op_amp_view(self.runs), "extracted")
+        self.assertEqual(dp.cell_view(self.runs, "wb_mdoa"), "extracted")
+        self.assertEqual(dp.blocks_view(self.runs), "every analog block extracted from layout")
         netlists = os.path.join(self.runs, "netlists")
         os.rename(os.path.join(netlists, "wb_mdoa.spice"), os.path.join(netlists, "wb_mdoa.schematic.spice"))
-        self.assertEqual(dp.op_amp_view(self.runs), "schematic")
+        self.assertEqual(dp.cell_view(self.runs, "wb_mdoa"), "schematic")
+        self.assertEqual(dp.blocks_view(self.runs),
+                         "wb_feedback, wb_hold, wb_bias extracted from layout, the other blocks from their schematics")
+        for cell in dp.DRAWN[1:]:
+            os.rename(os.path.join(netlists, f"{cell}.spice"), os.path.join(netlists, f"{cell}.schematic.spice"))
+        self.assertEqual(dp.blocks_view(self.runs), "every analog block from its schematic")
 
     def test_view_must_be_one_netlist(self):
         netlists = os.path.join(self.runs, "netlists")
-        shutil.copy(os.path.join(netlists, "wb_mdoa.spice"), os.path.join(netlists, "wb_mdoa.schematic.spice"))
+        shutil.copy(os.path.join(netlists, "wb_hold.spice"), os.path.join(netlists, "wb_hold.schematic.spice"))
         with self.assertRaises(dp.DataError):
-            dp.op_amp_view(self.runs)
+            dp.blocks_view(self.runs)
+        os.remove(os.path.join(netlists, "wb_hold.spice"))
+        os.remove(os.path.join(netlists, "wb_hold.schematic.spice"))
+        with self.assertRaises(dp.DataError):
+            dp.blocks_view(self.runs)
         shutil.rmtree(netlists)
         with self.assertRaises(dp.DataError):
-            dp.op_amp_view(self.runs)
+            dp.cell_view(self.runs, "wb_mdoa")
 
     def test_garbled_corner_line_fails(self):
         path = os.path.join(self.runs, "spec", "noise_density", "tt", "run.sp")
@@ -177,7 +187,7 @@ class Runs(unittest.TestCase):
         files = []
         for base, _, names in os.walk(self.runs):
             files += [os.path.join(base, name) for name in names]
-        self.assertEqual(len(files), 12)
+        self.assertEqual(len(files), 15)
         for path in files:
             with self.subTest(path=os.path.relpath(path, self.runs)):
                 keep = path + ".kept"

@@ -1,0 +1,1 @@
+* wb_bias stand-in: the reader looks only for this file

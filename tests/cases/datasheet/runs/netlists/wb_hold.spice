@@ -1,0 +1,1 @@
+* wb_hold stand-in: the reader looks only for this file

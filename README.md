@@ -23,10 +23,10 @@ With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd + E_A - E_B) / bet
 
 The datasheet, `doc/datasheet.md`, states the characteristics over the specification's ranges with its curves. Every figure below was made by ngspice 45 on the kit's models, or by Icarus and OpenROAD where the view says so. Two runs on the circuits, benches and sequencer netlist of this commit fill the table:
 
-- extracted: `signoff run signoff/wetbridge.toml` (the CI job; logs in `build/signoff/wetbridge`; the CI run of section 6 gave the same 524 values to the last digit), where both op-amps are wb_mdoa as Magic extracts it (capacitance only) from `build/layout/wb_mdoa.gds`, and every other block and the kit cells of the sequencer are their SPICE netlists. signoff labels these figures "schematic" in its own table because the top level is not drawn.
-- schematic: `signoff sim signoff/wetbridge.toml gain offset swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready model sequencer flow --schematic --out build/signoff/schematic`, the same benches with wb_mdoa from `spice/wb_mdoa.spice`.
+- extracted: `signoff run` of `signoff/wetbridge.toml` and of the four block configurations (the CI job; logs in `build/signoff/CONFIG`), where both op-amps, the string, the hold and the reference are simulated as Magic extracts them (capacitance only) from `build/layout/CELL.gds`, and the top levels and the kit cells of the sequencer are their SPICE netlists. signoff labels the channel's figures "schematic" or "configured" in its own table because the top level is not drawn.
+- schematic: `signoff sim signoff/wetbridge.toml gain offset swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready model sequencer flow --schematic --out build/signoff/schematic`, the same benches with every block from `spice/`, and `signoff sim signoff/CELL.toml BENCH --schematic --out build/signoff/schematic_CELL` for each drawn block.
 
-Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) unless the specification names fewer; the mismatch rows without a corner list (drift and the two gain-mismatch rows) run at tt alone. The view is what the extracted run's figure comes from: the extracted op-amp in the channel, the real-number model against the extracted channel (`model`), the sequencer's RTL with the model and its gate netlist in Icarus (`sequencer`), or the sequencer routed by the stock flow (`flow`); the last two are the same in both runs. The worst corner is the value with the least margin to the limit, with the corner (and sample or setting) that gave it; a row with no limit shows its range. The change is extracted minus schematic; mismatch samples are drawn apart in the two netlists, so where a worst value is a sample the change is that of its margin to the limit (positive where the extracted netlist has more margin). The table is written by `scripts/results_table.py` (`make results-table`) from the two runs' `spec/values.csv`; do not edit it by hand.
+Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) unless the specification names fewer; the mismatch rows without a corner list (drift, the two gain-mismatch rows and the locked divider row) run at tt alone. The view is what the extracted run's figure comes from: the four extracted blocks in the channel, one block alone in its own configuration (`follower`, `divider`, `hold`, and `startup` of the reference's row), the real-number model against the extracted channel (`model`), the sequencer's RTL with the model and its gate netlist in Icarus (`sequencer`), or the sequencer routed by the stock flow (`flow`); the last two are the same in both runs. The worst corner is the value with the least margin to the limit, with the corner (and sample or setting) that gave it; a row with no limit shows its range. The change is extracted minus schematic; mismatch samples are drawn apart in the two netlists, so where a worst value is a sample the change is that of its margin to the limit (positive where the extracted netlist has more margin). The table is written by `scripts/results_table.py` (`make results-table`) from the runs' `spec/values.csv`; do not edit it by hand.
 
 <!-- results table: begin, written by scripts/results_table.py -->
 | Row | Figure | Limit | View | tt, schematic | tt, extracted | change | worst, schematic | worst, extracted | change |
@@ -67,15 +67,28 @@ Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R an
 | gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 |
 <!-- results table: end -->
 
-### 2.1 The drawn op-amp
+### 2.1 The drawn blocks
 
-wb_mdoa is drawn by `scripts/layout/wb_mdoa.py` (`make layout`, klayout.db, with the kit's MIM capacitor and res_high_po drawn by Magic's generators). The cell is 183.1 um by 116.0 um, 21,232 um2, with 117 MOS devices (8 of them dummies), 4 MIM capacitors and one resistor; Magic extracts 3,478 fF of wiring capacitance (`signoff run signoff/wb_mdoa.toml`). The four input devices stand in one quad of isolated p-wells in a deep n-well (pair 1 top left and bottom right, pair 2 top right and bottom left), the mirror is interdigitated ABBA five times, and the cascode islands run A B B A. `make test-layout` reads the built GDS and checks the centroids of every matched group and the source legs of the two pairs.
+Every leaf block is drawn by a short klayout.db script of its own in `scripts/layout/` (`make layout`), which places and wires devices that Magic draws with the kit's generators (`scripts/layout/CELL_devices.tcl`) or rows of gates drawn by the shared helpers of `scripts/layout/drawing.py`. Each block has a configuration of kind analog in `signoff/` that runs DRC in KLayout and Magic, LVS in netgen, extraction (capacitance only) and one locked row on the block alone, and the channel's configuration simulates all four extracted. The top levels, wb_channel and wetbridge, stay netlists. The drawn blocks are listed in the following table; sizes, areas and wiring capacitance come from the five `signoff run` of `make test`.
+
+| Cell | Size | Area | Wiring capacitance | Layout |
+|------|------|------|--------------------|--------|
+| wb_mdoa (two in the channel) | 183.1 um by 116.0 um | 21,232 um2 | 3,478 fF | four input devices in one quad of isolated p-wells in a deep n-well (pair 1 top left and bottom right, pair 2 top right and bottom left), the mirror interdigitated ABBA five times, the cascode islands A B B A, four MIM capacitors and the zero resistor |
+| wb_feedback | 107.0 um by 126.3 um | 13,515 um2 | 327 fF | the 50 units in five rows of ten between dummies, unit 1 at the centre with VCM on its own contact, units 2 to 10 around it with offsets that sum to zero in both axes, and the range gates in rings of their own beside the array |
+| wb_hold | 33.4 um by 21.7 um | 724 um2 | 200 fF | the series NMOS in an isolated p-well in a deep n-well and the series PMOS in an n-well of its own, each with the two body ties that the netlist puts in its well, the rail ties in the substrate and in an n-well on AVDD, and the pull gate beside OUT |
+| wb_bias | 49.5 um by 68.0 um | 3,365 um2 | 348 fF | seven l=60 resistor units side by side (RREF in the middle, RA0 to RA3 around it, a dummy at each end), the beta multiplier's NMOS fingers interdigitated with dummies, the PMOS mirror with each device once in each of two rows, and the switches and start-up branch from the generators |
+
+`make test-layout` reads the built GDS of wb_mdoa and checks the centroids of every matched group and the source legs of the two pairs (`tests/layout/check_matching.py`). It also reads wb_feedback and checks the centroid of units 2 to 10 and of the whole string against unit 1 and the resistance of the links in series with unit 1 alone, computed from the drawn layers (`tests/layout/check_string.py`). That resistance is 0.286 Ohm from the VCM pin to unit 1 and 0 Ohm from unit 1 to where the range gates take T1, against a budget of 2 Ohm, since every ohm there costs about 0.09 % of gain at gain 100. The pictures below are written by `scripts/layout/plot_layout.py` from the built GDS (`make layout-picture`).
 
 ![wb_mdoa layout](doc/wb_mdoa_layout.png)
 
-The picture is written by `scripts/layout/plot_layout.py` from the built GDS (`make layout-picture`).
+![wb_feedback layout](doc/wb_feedback_layout.png)
 
-The locked row of the op-amp alone, a unity-gain follower biased by the reference's schematic and loaded as XA is in the channel (`benches/follower.sp`), is given below.
+![wb_hold layout](doc/wb_hold_layout.png)
+
+![wb_bias layout](doc/wb_bias_layout.png)
+
+The locked row of each block alone is given below at each corner, schematic beside extracted. The extracted figures come from `signoff run signoff/CELL.toml` (logs in `build/signoff/CELL`), the schematic ones from `signoff sim signoff/CELL.toml BENCH --schematic --out build/signoff/schematic_CELL`, both on the sources of this commit.
 
 | Figure | Limit | Corner | Schematic | Extracted | Change |
 |--------|-------|--------|-----------|-----------|--------|
@@ -85,31 +98,40 @@ The locked row of the op-amp alone, a unity-gain follower biased by the referenc
 | follower.ugf_mhz | reported | tt | 4.63 | 4.46 | -0.17 |
 | | | ss | 4.07 | 3.93 | -0.14 |
 | | | ff | 5.26 | 5.04 | -0.22 |
+| divider.error_g100_pct, worst of 30 samples (rows divider and divider_extremes) | -2 to 2 % | tt | -0.594 | -0.755 | -0.161 |
+| | | ss | -0.597 | -0.757 | -0.160 |
+| | | ff | -0.592 | -0.754 | -0.162 |
+| hold.error_pct (row hold) | -1 to 1 % | tt | -0.0602 | -0.0595 | +0.0007 |
+| | | ss | -0.2212 | -0.2171 | +0.0041 |
+| | | ff | -0.0348 | -0.0345 | +0.0003 |
+| startup.enable_us (row startup) | 10 us or less | tt | 2.141 | 2.444 | +0.303 |
+| | | ss | 2.987 | 3.146 | +0.159 |
+| | | ff | 1.670 | 1.665 | -0.005 |
 
-The extracted figures come from `signoff run signoff/wb_mdoa.toml` (logs in `build/signoff/wb_mdoa`), the schematic ones from `signoff sim signoff/wb_mdoa.toml follower --schematic --out build/signoff/follower_sch`, both on the sources of this commit. The wiring capacitance lowers the unity-gain frequency by about 4 % and, with it, raises the phase margin slightly; at ss the follower's 3.93 MHz is under the 4 MHz that the plan set as a design target (see the design notes, section 3).
+The follower is biased by the reference's schematic and loaded as XA is in the channel (`benches/follower.sp`). The wiring capacitance lowers its unity-gain frequency by about 4 % and, with it, raises the phase margin slightly; at ss the follower's 3.93 MHz is under the 4 MHz that the plan set as a design target (see the design notes, section 3). The divider's mismatch samples are drawn apart in the two netlists, so its change is that of two different worst samples; without mismatch the capacitance-only extraction leaves the DC ratio as it is. The hold's extracted gate is drawn in 10 um fingers, which move its slope by under 0.01 %. The reference's start-up is loaded by the drawn op-amps in its own configuration, so its schematic run (`--schematic`) turns the op-amps to their schematic as well, and about 0.3 us of the change at tt comes from the op-amps' wiring.
 
 ### 2.2 Resistance of the wiring
 
-Capacitance-only extraction is what signoff simulates. `make gain-rc` runs the gain bench with wb_mdoa extracted with wire resistance as well; its figures stand beside the capacitance-only ones below.
+Capacitance-only extraction is what signoff simulates. `make gain-rc` runs the gain bench with wb_mdoa and wb_feedback extracted with wire resistance as well (the hold and the reference extracted with capacitance only); its figures stand beside the capacitance-only ones below.
 
 | Figure (nominal, no samples) | Corner | C only | R and C | Change |
 |------------------------------|--------|--------|---------|--------|
-| gain.error_g10_pct | tt | -0.0210 | -0.0796 | -0.0586 |
-| | ss | -0.1711 | -0.2314 | -0.0603 |
-| | ff | +0.0217 | -0.0351 | -0.0568 |
-| gain.error_g100_pct | tt | -0.5368 | -0.6226 | -0.0858 |
-| | ss | -0.6601 | -0.7503 | -0.0902 |
-| | ff | -0.4741 | -0.5562 | -0.0821 |
-| gain.error_ratio_g10_pct | ss | -0.3418 | -0.4026 | -0.0608 |
-| | ff | +0.1320 | +0.0755 | -0.0565 |
-| gain.error_ratio_g100_pct | ss | -0.8135 | -0.9035 | -0.0900 |
-| | ff | -0.3680 | -0.4499 | -0.0819 |
+| gain.error_g10_pct | tt | -0.0207 | -0.0673 | -0.0466 |
+|  | ss | -0.1716 | -0.2212 | -0.0496 |
+|  | ff | +0.0220 | -0.0213 | -0.0433 |
+| gain.error_g100_pct | tt | -0.5354 | -0.7275 | -0.1921 |
+|  | ss | -0.6585 | -0.8440 | -0.1855 |
+|  | ff | -0.4729 | -0.6756 | -0.2027 |
+| gain.error_ratio_g10_pct | ss | -0.3423 | -0.3924 | -0.0501 |
+|  | ff | +0.1322 | +0.0894 | -0.0429 |
+| gain.error_ratio_g100_pct | ss | -0.8119 | -0.9971 | -0.1852 |
+|  | ff | -0.3668 | -0.5695 | -0.2027 |
 
-The C-only figures are the nominal gain runs of `signoff run signoff/wetbridge.toml` (`build/signoff/wetbridge/spec/gain/CORNER/run.log`), the R and C figures come from `make gain-rc` (`build/signoff/gain_rc`), both on the sources of this commit. At tt the bridge's common mode is VCM, so the ratiometric case equals the plain one. Wire resistance costs about 0.06 % of gain at gain 10 and 0.09 % at gain 100 at every corner. The R and C run has no mismatch samples; if the same shift applied to the worst samples of the ratiometric rows at ss (-0.69 % and -1.40 % on the C-only netlist), they would stay inside their limits by about 0.25 % and 0.5 %.
+The C-only figures are the nominal gain runs of `signoff run signoff/wetbridge.toml` (`build/signoff/wetbridge/spec/gain/CORNER/run.log`), the R and C figures come from `make gain-rc` (`build/signoff/gain_rc`), both on the sources of this commit. At tt the bridge's common mode is VCM, so the ratiometric case equals the plain one. Wire resistance costs about 0.05 % of gain at gain 10 and 0.19 % at gain 100. With the op-amp alone extracted with resistance, an earlier run of the same target gave about 0.06 % and 0.09 %, so the drawn string adds about 0.1 % at gain 100. The product check of the string's GDS computes 0.29 Ohm in series with unit 1 alone (about 0.03 %). The rest of the string's 0.1 % in this run, about 1.1 Ohm at unit 1 in Magic's extraction, was not traced to a link; it lies inside the 2 Ohm (0.18 %) that the links in series with unit 1 are budgeted. The R and C run has no mismatch samples; if the same shift applied to the worst samples of the ratiometric rows at ss (-0.72 % and -1.33 % on the C-only netlist), they would stay inside their limits by about 0.23 % and 0.48 %.
 
 ### 2.3 Crossings of the ranges
 
-The benches of each block were run once at seven crossings of process, supply, temperature and passives (`make crossings`, outside CI), on the extracted op-amp and the final counts; the table is in `doc/crossings.rst`, written by `scripts/crossings_table.py`. Every row holds at every crossing but one: the active current is 456.8 uA at ff, 85 C and 1.71 V, over the 450 uA that the specification sets at tt alone, and is listed there. The slowest wake-up is 27.44 us (gain 100, ff at 85 C and 1.89 V with high passives), the smallest READY margin 0.36 us (gain 10, the same crossing), and the follower's smallest phase margin 55.3 deg (ss at -20 C with low passives).
+The benches of each block were run once at seven crossings of process, supply, temperature and passives (`make crossings`, outside CI), on the four extracted blocks and the final counts; the table is in `doc/crossings.rst`, written by `scripts/crossings_table.py`. Every row holds at every crossing but one: the active current is 458.2 uA at ff, 85 C and 1.71 V, over the 450 uA that the specification sets at tt alone, and is listed there. The slowest wake-up is 27.44 us (gain 100, ff at 85 C and 1.89 V with high passives), the smallest READY margin 0.355 us (gain 10, the same crossing), the follower's smallest phase margin 55.3 deg (ss at -20 C with low passives), the divider's worst sample -0.764 % and the hold's worst slope -0.217 %. The sequencer's counts were checked again against these times by the formula in the RTL and did not change (design notes, section 3).
 
 ## 3 Pins
 
@@ -217,7 +239,7 @@ The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layouts `buil
 
 The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the layout from source and calls `make test`. On a fresh clone of commit ea90cc3 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 838 s (14.0 minutes), of which `make test` took 835 s and the rows of `signoff run signoff/wetbridge.toml` 784 s. The longest runs were the `supply` bench at ff and tt (246 s and 244 s), the `model` bench at ss, tt and ff (221, 211 and 193 s, each running seven ngspice decks, three at a time, and the model) and the `swing` sweep at ss (195 s). Run times are read from the creation and last change of each run's log in that clone's `build/signoff/wetbridge/spec`. The stock flow of the sequencer ran once inside the `flow` bench, in about 100 s. An earlier CI run of commit fe5ac2d, without the model, the sequencer benches and the flow, took 1534 s on this machine type; the reason for the shorter time now was not examined.
 
-`signoff run signoff/wb_mdoa.toml` ends SIGNOFF PASS: DRC in KLayout and Magic, LVS in netgen, extraction, the follower row at tt, ss and ff, and the planted layout fault caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF PASS: every row is met at each of its corners with the extracted op-amp, the model agrees with the transistors within -5.4 to +3.5 % at tt, ss and ff, the sequencer's testbench counts no failure in 1318 checks, the reset test finds no unknown output, and the routed sequencer has 797.1 ns of setup slack, 0.19 ns of hold slack and no router violation. `signoff/pending` is empty.
+`signoff run` ends SIGNOFF PASS on all five configurations. `signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml` each pass DRC in KLayout and Magic, LVS in netgen, extraction and the block's own row at tt, ss and ff, and the op-amp's planted layout fault is caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF PASS: every row is met at each of its corners with all four blocks extracted, the model agrees with the transistors within -5.3 to +4.3 % at tt, ss and ff, the sequencer's testbench counts no failure in 1332 checks, the reset test finds no unknown output, and the routed sequencer has 797.1 ns of setup slack, 0.19 ns of hold slack and no router violation. `signoff/pending` is empty.
 
 The planted faults of `signoff/wetbridge.toml` are listed in the following table, each with the row that catches it.
 
@@ -227,4 +249,4 @@ The planted faults of `signoff/wetbridge.toml` are listed in the following table
 | nmos_taps_swapped | the NMOS row of the range gates takes the two taps the wrong way round, in the string's netlist and layout script alike, so both taps reach FB in either range | gain_error_g100 |
 | connect_on_pull_count | CONNECT is compared against the PULL count, so the pull gate and the series gate switch on one edge | sequencer_bench |
 
-The second fault moves a parameter of the model: the gain error at gain 100 that the `model` bench reads from its operating points goes from -0.54 % to -23.2 % at tt. Run once on a patched copy (`signoff sim signoff/wetbridge.toml model --corner tt`, outside CI), the model bench also missed its own row there, at +15.4 %; that miss was not examined further. CI catches the fault by the gain row alone, whose bench is an operating point.
+Both circuit faults patch the string's netlist and its layout script together, and their build (`make layout`) redraws the string, so the channel simulates the faulty string as extracted and LVS still matches. The second fault moves parameters of the model: in a patched copy, the gain errors that the `model` bench reads from its operating points at tt went from -0.02 % to +686 % at gain 10 and from -0.54 % to -56.6 % at gain 100 (`signoff sim signoff/wetbridge.toml model --corner tt`, outside CI), and the bench then stopped, because the transistors' gain-10 wake-up never settled. CI catches the fault by the gain row alone, whose bench is an operating point.

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-wetbridge is a duty-cycled instrumentation amplifier for a resistive strain-gauge bridge, built in SKY130 at transistor level for a wearable patch that reads respiration or pulse. It is powered down between short bursts of bridge excitation, wakes from EN to an output settled within 0.1 % in 26.9 us or less at gain 100, and amplifies the bridge by 10 or 100 as pin GAIN selects. It runs from 1.71 to 1.89 V over -20 to 85 C and draws 372 uA at the typical corner while active.
+wetbridge is a duty-cycled instrumentation amplifier for a resistive strain-gauge bridge, built in SKY130 at transistor level for a wearable patch that reads respiration or pulse. It is powered down between short bursts of bridge excitation, wakes from EN to an output settled within 0.1 % in 26.9 us or less at gain 100, and amplifies the bridge by 10 or 100 as pin GAIN selects. It runs from 1.71 to 1.89 V over -20 to 85 C and draws 374 uA at the typical corner while active.
 
 The channel is two identical multi-differential op-amps with mutual offset compensation, a res_high_po feedback string with range gates outside the gain path, a body-switched output hold, and a beta-multiplier reference. A SystemVerilog sequencer counts cycles of a 1 MHz clock after EN, releases the hold and raises READY.
 
@@ -71,13 +71,13 @@ VCM sets the rest value of OUT. It must be driven at 0.9 V from a source of 50 O
 
 ### 4.6 Sampling OUT
 
-OUT may be sampled from the rising edge of READY until EN falls or GAIN changes. In every benched case READY rises after OUT has entered its 0.1 % band, with a margin of 0.36 us or more over the corners and the crossings of the ranges (section 5.3). These figures hold for the specified load of 5 pF parallel 100 kOhm to 0.9 V. The charge drawn by a sampling capacitor beyond that load is not covered and must be allowed for by the host.
+OUT may be sampled from the rising edge of READY until EN falls or GAIN changes. In every benched case READY rises after OUT has entered its 0.1 % band, with a margin of 0.355 us or more over the corners and the crossings of the ranges (section 5.3). These figures hold for the specified load of 5 pF parallel 100 kOhm to 0.9 V. The charge drawn by a sampling capacitor beyond that load is not covered and must be allowed for by the host.
 
 ## 5 Electrical characteristics
 
 ### 5.1 Conditions and sources
 
-Every figure below comes from ngspice 45 on the kit's models at three corners: tt (1.8 V, 25 C), ss with high resistors and capacitors (1.71 V, -20 C) and ff with low resistors and capacitors (1.89 V, 85 C). Unless a row says otherwise, the figures are from `signoff run signoff/wetbridge.toml`, run by `make test` on the sources of this commit, in which both op-amps are wb_mdoa as Magic extracts it from its layout (capacitance only) and the other blocks and the sequencer's kit cells are their SPICE netlists; this view is called "extracted" below. Mismatch rows take the worst of 30 fixed-seed samples. "Model" marks a figure of the real-number model, "crossings" a figure of `make crossings` (doc/crossings.rst), which ran each block's bench at seven crossings of process, supply, temperature and passives on the extracted op-amp.
+Every figure below comes from ngspice 45 on the kit's models at three corners: tt (1.8 V, 25 C), ss with high resistors and capacitors (1.71 V, -20 C) and ff with low resistors and capacitors (1.89 V, 85 C). Unless a row says otherwise, the figures are from `signoff run signoff/wetbridge.toml`, run by `make test` on the sources of this commit, in which all four analog blocks (both op-amps, the string, the hold and the reference) are simulated as Magic extracts them from their layouts (capacitance only), and the top levels and the sequencer's kit cells are their SPICE netlists. This view is called "extracted" below. Mismatch rows take the worst of 30 fixed-seed samples. "Model" marks a figure of the real-number model, and "crossings" a figure of `make crossings` (doc/crossings.rst), which ran each block's bench at seven crossings of process, supply, temperature and passives on the four extracted blocks.
 
 ### 5.2 Characteristics
 
@@ -85,57 +85,60 @@ The characteristics are listed in the following table. Minimum and maximum are o
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source, view |
 |-----------|------------|-----|-----|-----|------|--------------|
-| Gain error, gain 10 | DC, +-5 mV | -0.171 | -0.021 | +0.022 | % | `gain`, extracted |
-| Gain error, gain 100 | DC, +-5 mV | -0.660 | -0.537 | -0.474 | % | `gain`, extracted |
-| Gain error, gain 10, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -0.690 | | +0.482 | % | `gain`, extracted |
-| Gain error, gain 100, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -1.397 | | +0.031 | % | `gain`, extracted |
-| Input offset, untrimmed | gain 100, 30 samples a corner | -0.662 | | +0.642 | mV | `offset`, extracted |
-| Offset drift | -20 to 85 C, 30 samples at tt | -0.043 | | +0.051 | uV/C | `drift`, extracted |
-| CMRR at 1 kHz | gain 10, 30 samples a corner | 98.6 | | 130.9 | dB | `cmrr`, extracted |
+| Gain error, gain 10 | DC, +-5 mV | -0.172 | -0.021 | +0.022 | % | `gain`, extracted |
+| Gain error, gain 100 | DC, +-5 mV | -0.659 | -0.535 | -0.473 | % | `gain`, extracted |
+| Gain error, gain 10, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -0.721 | | +0.416 | % | `gain`, extracted |
+| Gain error, gain 100, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -1.330 | | +0.094 | % | `gain`, extracted |
+| Input offset, untrimmed | gain 100, 30 samples a corner | -0.309 | | +0.773 | mV | `offset`, extracted |
+| Offset drift | -20 to 85 C, 30 samples at tt | -0.055 | | +0.020 | uV/C | `drift`, extracted |
+| CMRR at 1 kHz | gain 10, 30 samples a corner | 95.2 | | 130.9 | dB | `cmrr`, extracted |
 | Input noise at 1 kHz | gain 100, .noise | 54.0 | 56.6 | 60.0 | nV/rtHz | `noise`, extracted |
+| Noise of one sample | gain 100, 0.1 Hz to 100 MHz, input-referred, estimate from .noise | 9.21 | 10.43 | 12.06 | uV rms | `noise`, extracted |
+| Noise from 0.1 to 10 Hz at 100 bursts a second | folded share included, estimate from .noise | 4.50 | 5.03 | 5.75 | uV rms | `noise`, extracted |
 | Output swing, high | gain 100, full scale and worst offset, AVDD 1.71 V, incremental gain 98 or more | 1.566 | 1.580 | 1.590 | V | `swing`, extracted |
 | Output swing, low | the same | 0.165 | 0.185 | 0.220 | V | `swing`, extracted |
-| Wake-up, gain 100 | EN to OUT within 0.1 %, +5 mV | 25.84 | 26.39 | 26.92 | us | `wakeup`, extracted |
+| Wake-up, gain 100 | EN to OUT within 0.1 %, +5 mV | 25.84 | 26.38 | 26.90 | us | `wakeup`, extracted |
 | Wake-up, gain 10 | EN to OUT within 0.1 %, +5 mV | 6.94 | 7.01 | 7.08 | us | `wakeup_g10`, extracted |
 | Wake-up, gain 100, crossings | the same, seven crossings | | | 27.44 | us | crossings, extracted |
-| OUT error when READY rises | gain 100, +5 mV, against VCM + 100 vd | -0.803 | -0.664 | -0.595 | % | `wakeup`, extracted |
-| READY margin after settling | both gains, -5 and +5 mV, range changes, supply ramp | 0.426 | | | us | `ready`, `wakeup`, `wakeup_g10`, extracted |
-| READY margin, hot | gain 10, ss at 85 C and 1.71 V | 0.368 | | | us | `wakeup_g10`, extracted |
-| Reference start-up | EN to the reference current within 5 % | 1.70 | 2.49 | 3.20 | us | `startup`, schematic (wb_bias is not drawn) |
-| Outer loop phase margin | both ranges, pin held and released | 73.8 | 75.7 | 77.3 | deg | `stability`, extracted |
-| Inner loop phase margin | XB as a follower | 64.0 | 68.8 | 71.7 | deg | `stability`, extracted |
-| Active AVDD current | gain 100, +5 mV | 312 | 372 | 464 | uA | tt: `supply`; ss and ff: operating points of the `model` bench, extracted |
-| Active AVDD current, crossings | seven crossings | 351.8 | | 456.8 | uA | crossings, extracted |
-| Powered-down AVDD current | EN low, ff at 85 C | | | 11.7 | nA | `supply`, extracted |
+| OUT error when READY rises | gain 100, +5 mV, against VCM + 100 vd | -0.801 | -0.662 | -0.593 | % | `wakeup`, extracted |
+| READY margin after settling | both gains, -5 and +5 mV, range changes, supply ramp | 0.420 | | | us | `ready`, `wakeup`, `wakeup_g10`, extracted |
+| READY margin, hot | gain 10, ss at 85 C and 1.71 V | 0.358 | | | us | `wakeup_g10`, extracted |
+| READY margin, crossings | gain 10, seven crossings | 0.355 | | | us | crossings, extracted |
+| Reference start-up | EN to the reference current within 5 % | 1.66 | 2.44 | 3.15 | us | `startup`, extracted |
+| Outer loop phase margin | both ranges, pin held and released | 73.5 | 75.4 | 77.1 | deg | `stability`, extracted |
+| Inner loop phase margin | XB as a follower | 64.2 | 68.9 | 71.7 | deg | `stability`, extracted |
+| Active AVDD current | gain 100, +5 mV | 314 | 374 | 466 | uA | tt: `supply`; ss and ff: operating points of the `model` bench, extracted |
+| Active AVDD current, crossings | seven crossings | 352.8 | | 458.2 | uA | crossings, extracted |
+| Powered-down AVDD current | EN low, ff at 85 C | | | 11.5 | nA | `supply`, extracted |
 | Sequencer DVDD current | EN low, clock stopped, ff at 85 C | | | 5.9 | nA | `supply`, gate netlist of kit cells |
-| Average AVDD current | one second of 100 Hz bursts, gain 100 | 0.91 | 1.09 | 1.36 | uA | `model`, model |
-| Model error on wake-up | worst of EN to YA and EN to OUT within 0.1 %, both gains | -5.37 | +3.49 | +3.49 | % | `model`, model against extracted |
+| Average AVDD current | one second of 100 Hz bursts, gain 100 | 0.92 | 1.10 | 1.37 | uA | `model`, model |
+| Model error on wake-up | worst of EN to YA and EN to OUT within 0.1 %, both gains | -5.30 | +4.23 | +4.23 | % | `model`, model against extracted |
 
-The specification sets the active current at tt only (450 uA or less). At ff the active current is 464 uA, and among the crossings it reaches 456.8 uA at ff, 85 C and 1.71 V (design review L3). These figures are stated here and are not bound by a row of the specification.
+The specification sets the active current at tt only (450 uA or less). At ff the active current is 466 uA, and among the crossings it reaches 458.2 uA at ff, 85 C and 1.71 V (design review L3). These figures are stated here and are not bound by a row of the specification.
 
 ### 5.3 Input common-mode range
 
-The gain rows were run with the bridge's common mode moved from 0.8 to 1.0 V with VCM held at 0.9 V (`signoff sim signoff/wetbridge.toml gain --corner tt,ss,ff --samples 0 --at bridge_cm=0.8,0.85,0.95,1.0`, extracted). The results are listed in the following table.
+The gain rows were run with the bridge's common mode moved from 0.8 to 1.0 V with VCM held at 0.9 V (`signoff sim signoff/wetbridge.toml gain --corner tt,ss,ff --samples 0 --at bridge_cm=0.8,0.85,0.95,1.0`, four blocks extracted). The results are listed in the following table.
 
 | Bridge common mode | Gain 10, tt | Gain 10, ss | Gain 10, ff | Gain 100, tt | Gain 100, ss | Gain 100, ff |
 |--------------------|-------------|-------------|-------------|--------------|--------------|--------------|
-| 0.80 V | -0.541 % | -0.791 % | -0.467 % | -1.043 % | -1.249 % | -0.955 % |
-| 0.85 V | -0.204 % | -0.367 % | -0.147 % | -0.713 % | -0.838 % | -0.639 % |
-| 0.90 V | -0.021 % | -0.171 % | +0.022 % | -0.537 % | -0.660 % | -0.474 % |
-| 0.95 V | +0.108 % | -0.088 % | +0.143 % | -0.418 % | -0.613 % | -0.358 % |
-| 1.00 V | +0.195 % | -0.248 % | +0.239 % | -0.347 % | -0.858 % | -0.268 % |
+| 0.80 V | -0.542 % | -0.794 % | -0.469 % | -1.043 % | -1.250 % | -0.956 % |
+| 0.85 V | -0.204 % | -0.368 % | -0.147 % | -0.712 % | -0.836 % | -0.638 % |
+| 0.90 V | -0.021 % | -0.172 % | +0.022 % | -0.535 % | -0.659 % | -0.473 % |
+| 0.95 V | +0.108 % | -0.089 % | +0.143 % | -0.416 % | -0.612 % | -0.357 % |
+| 1.00 V | +0.195 % | -0.252 % | +0.239 % | -0.346 % | -0.860 % | -0.267 % |
 
 Both gain rows (within 1 % at gain 10 and 2 % at gain 100) hold from 0.8 to 1.0 V at every corner without mismatch. The row at 0.90 V is the nominal `gain` run of section 5.2. With mismatch, the ratiometric rows of section 5.2 cover the bridge's common mode at AVDD/2, 0.855 to 0.945 V.
 
 ### 5.4 Wake-up in detail
 
-The wake-up times of the transistor channel and of the model at each corner, from the `model` bench, are listed in the following table. YA is the output of XA behind the hold, taken within 0.1 % of its value before PULL falls, and OUT is taken within 0.1 % of its step from VCM. Both are counted from EN.
+The wake-up times of the transistor channel (four blocks extracted) and of the model at each corner, from the `model` bench, are listed in the following table. YA is the output of XA behind the hold, taken within 0.1 % of its value before PULL falls, and OUT is taken within 0.1 % of its step from VCM. Both are counted from EN.
 
 | Corner | YA, gain 100 | OUT, gain 100 | YA, gain 10 | OUT, gain 10 | Model error, worst |
 |--------|--------------|---------------|-------------|--------------|--------------------|
-| tt | 14.95 us (model 15.47) | 26.39 us (model 26.53) | 3.62 us (model 3.53) | 7.01 us (model 6.98) | +3.49 % |
-| ss | 18.30 us (model 18.67) | 26.92 us (model 27.19) | 4.40 us (model 4.54) | 7.08 us (model 7.05) | +3.17 % |
-| ff | 12.39 us (model 12.15) | 25.84 us (model 25.83) | 3.28 us (model 3.10) | 6.94 us (model 6.89) | -5.37 % |
+| tt | 14.77 us (model 15.40) | 26.38 us (model 26.51) | 3.58 us (model 3.48) | 7.01 us (model 6.98) | +4.23 % |
+| ss | 18.20 us (model 18.58) | 26.90 us (model 27.17) | 4.34 us (model 4.48) | 7.08 us (model 7.05) | +3.26 % |
+| ff | 12.40 us (model 12.27) | 25.84 us (model 25.82) | 3.23 us (model 3.06) | 6.94 us (model 6.89) | -5.30 % |
 
 ### 5.5 Average current against burst rate
 
@@ -143,17 +146,32 @@ Each burst holds EN high until one clock after READY, 29.5 us at gain 100, and t
 
 | Burst rate | Average AVDD current |
 |------------|----------------------|
-| 10 Hz      | 0.109 uA |
-| 30 Hz      | 0.326 uA |
-| 100 Hz     | 1.087 uA |
-| 300 Hz     | 3.259 uA |
-| 1 kHz      | 10.87 uA |
+| 10 Hz      | 0.115 uA |
+| 30 Hz      | 0.337 uA |
+| 100 Hz     | 1.096 uA |
+| 300 Hz     | 3.314 uA |
+| 1 kHz      | 10.91 uA |
 
-The model takes its powered-down current from an operating point of the channel with EN low (0.16 nA at tt, 1.3 nA at ff), which is below the 11.7 nA that the `supply` bench measures in a transient at ff and 85 C. At 100 Hz the powered-down share is under 0.2 % of the average at either figure.
+The model takes its powered-down current from a transient of the channel, averaged from 16 to 24 us after EN falls from a held burst, as the `supply` bench measures it: 6.19 nA at tt (`model` bench, four blocks extracted). At 100 Hz the powered-down share is about 0.6 % of the average, and at 10 Hz about 5 %.
+
+### 5.6 Noise of a sample
+
+OUT is sampled once a burst, so each sample holds the noise of the whole loop bandwidth, while the host reads the band of respiration and pulse, 0.1 to 10 Hz. Both figures below are estimates from one .noise run from 0.1 Hz to 100 MHz at gain 100 (`noise` bench, `scripts/noise_bands.py`), because ngspice's devices make no noise in a transient. They are referred to the input through the gain at 10 Hz, were run with all four blocks extracted, and are listed in the following table.
+
+| Figure | tt | ss | ff | Unit |
+|--------|----|----|----|------|
+| Noise of one sample, 0.1 Hz to 100 MHz (sample_uv) | 10.43 | 9.21 | 12.06 | uV rms |
+| 0.1 to 10 Hz of samples at 100 bursts a second (lf_uv) | 5.03 | 4.50 | 5.75 | uV rms |
+| of which the spectrum inside the band | 2.33 | 2.23 | 2.48 | uV rms |
+| of which folded in from the images of the band | 4.46 | 3.91 | 5.19 | uV rms |
+
+One sample at tt holds 10.43 uV rms at the input, about 1.04 mV rms at OUT, which is twice the 0.1 % band of a full-scale step. Most of it lies between 10 kHz and 1 MHz. Sampling at 100 Hz folds every image of the 0.1 to 10 Hz band, at multiples of 100 Hz, into the band, so the folded share is larger than the in-band part of the spectrum. The two add in quadrature to lf_uv.
+
+Averaging changes the two figures in different ways. What follows is reasoned from the sampled spectrum and was not simulated. Averaging N successive bursts divides the broadband noise of each averaged value by the square root of N, but it leaves lf_uv nearly unchanged, because the folded share is white across the band and the average filters only above 50/N Hz. Averaging N samples within one burst divides the folded share by up to the square root of N, as far as the samples are uncorrelated. Because the broadband noise reaches down to about 10 kHz, the samples must stand tens of microseconds apart for this, which lengthens each burst and raises the average current in proportion. The in-band part of the spectrum, mostly 1/f noise of the input devices, is reduced by neither kind of averaging.
 
 ## 6 Curves
 
-The curves below were made by `make datasheet` (`scripts/datasheet_plots.py`), which runs the decks of `benches/datasheet/` through `signoff sim sweeps/datasheet.toml` at tt on the extracted op-amp and plots what they write. Each plot names its corner, view and command.
+The curves below were made by `make datasheet` (`scripts/datasheet_plots.py`), which runs the decks of `benches/datasheet/` through `signoff sim sweeps/datasheet.toml` at tt on the four extracted blocks and plots what they write. Each plot names its corner, view and command.
 
 The wake-up from EN at gain 100 and +5 mV is shown below. OUT is held at VCM until CONNECT, overshoots briefly and settles before READY rises.
 
@@ -167,14 +185,29 @@ The input-referred noise density at gain 100 is shown below.
 
 ![Input noise](datasheet_noise.png)
 
-The CMRR at gain 10 against frequency is shown below, for mismatch sample 26, the sample with the lowest CMRR at 1 kHz among the 30 tt samples of the `cmrr` row.
+The CMRR at gain 10 against frequency is shown below, for mismatch sample 20, the sample with the lowest CMRR at 1 kHz among the 30 tt samples of the `cmrr` row.
 
 ![CMRR](datasheet_cmrr.png)
 
-The layout of one op-amp, as drawn by `scripts/layout/wb_mdoa.py` (183.1 um by 116.0 um), is shown below.
+The drawn blocks are listed in the following table, with their sizes from the built layouts and their areas from `signoff run` of each block.
+
+| Cell | Size | Area |
+|------|------|------|
+| wb_mdoa (two in the channel) | 183.1 um by 116.0 um | 21,232 um2 |
+| wb_feedback | 107.0 um by 126.3 um | 13,515 um2 |
+| wb_hold | 33.4 um by 21.7 um | 724 um2 |
+| wb_bias | 49.5 um by 68.0 um | 3,365 um2 |
+
+The layouts of the op-amp, the string, the hold and the reference, as their scripts in `scripts/layout/` draw them, are shown below in that order.
 
 ![Op-amp layout](wb_mdoa_layout.png)
 
+![String layout](wb_feedback_layout.png)
+
+![Hold layout](wb_hold_layout.png)
+
+![Reference layout](wb_bias_layout.png)
+
 ## 7 Sign-off status
 
-`signoff run signoff/wb_mdoa.toml` and `signoff run signoff/wetbridge.toml` both end SIGNOFF PASS on the sources of this commit. Every binding row of the specification is met at each of its corners, the model agrees with the transistors within the 15 % that the specification sets, and the sequencer's testbench, reset test and stock flow rows are met. The four planted faults (two in circuits, one in the layout, one in the logic) are each caught.
+`signoff run` ends SIGNOFF PASS on all five configurations on the sources of this commit: the channel (`signoff/wetbridge.toml`) and each drawn block alone (`signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml`), each block with zero DRC errors in KLayout and Magic and an LVS match. Every binding row of the specification is met at each of its corners on the four extracted blocks, the model agrees with the transistors within the 15 % that the specification sets, and the sequencer's testbench, reset test and stock flow rows are met. The four planted faults (two in circuits, one in the layout, one in the logic) are each caught.
