@@ -23,7 +23,7 @@ With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd + E_A - E_B) / bet
 
 The datasheet, `doc/datasheet.md`, states the characteristics over the specification's ranges with its curves. Every figure below was made by ngspice 45 on the kit's models, or by Icarus and OpenROAD where the view says so. Two runs on the circuits, benches and sequencer netlist of this commit fill the table:
 
-- extracted: `signoff run` of `signoff/wetbridge.toml` and of the four block configurations (the CI job; logs in `build/signoff/CONFIG`), where both op-amps, the string, the hold and the reference are simulated as Magic extracts them (capacitance only) from `build/layout/CELL.gds`, and the top levels and the kit cells of the sequencer are their SPICE netlists. signoff labels the channel's figures "schematic" or "configured" in its own table because the top level is not drawn.
+- extracted: `signoff run` of `signoff/wetbridge.toml` and of the four block configurations (the CI job; the table takes this column from the CI run of section 6, whose channel values equal those of a run of the same sources in the work tree), where both op-amps, the string, the hold and the reference are simulated as Magic extracts them (capacitance only) from `build/layout/CELL.gds`, and the top levels and the kit cells of the sequencer are their SPICE netlists. signoff labels the channel's figures "schematic" or "configured" in its own table because the top level is not drawn.
 - schematic: `signoff sim signoff/wetbridge.toml gain offset swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready model sequencer flow --schematic --out build/signoff/schematic`, the same benches with every block from `spice/`, and `signoff sim signoff/CELL.toml BENCH --schematic --out build/signoff/schematic_CELL` for each drawn block.
 
 Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) unless the specification names fewer; the mismatch rows without a corner list (drift, the two gain-mismatch rows and the locked divider row) run at tt alone. The view is what the extracted run's figure comes from: the four extracted blocks in the channel, one block alone in its own configuration (`follower`, `divider`, `hold`, and `startup` of the reference's row), the real-number model against the extracted channel (`model`), the sequencer's RTL with the model and its gate netlist in Icarus (`sequencer`), or the sequencer routed by the stock flow (`flow`); the last two are the same in both runs. The worst corner is the value with the least margin to the limit, with the corner (and sample or setting) that gave it; a row with no limit shows its range. The change is extracted minus schematic; mismatch samples are drawn apart in the two netlists, so where a worst value is a sample the change is that of its margin to the limit (positive where the extracted netlist has more margin). The table is written by `scripts/results_table.py` (`make results-table`) from the runs' `spec/values.csv`; do not edit it by hand.
@@ -31,40 +31,46 @@ Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R an
 <!-- results table: begin, written by scripts/results_table.py -->
 | Row | Figure | Limit | View | tt, schematic | tt, extracted | change | worst, schematic | worst, extracted | change |
 |-----|--------|-------|------|---------------|---------------|--------|------------------|------------------|--------|
-| function_typ | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6601 (tt) | -0.6645 (tt) | -0.00438 | -0.6601 (tt) | -0.6645 (tt) | -0.00438 |
-| function | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6601 (tt) | -0.6645 (tt) | -0.00438 | -0.7989 (ss) | -0.8029 (ss) | -0.00398 |
-| gain_error_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.02142 (tt) | -0.02099 (tt) | +0.000423 | -0.1733 (ss) | -0.1711 (ss) | +0.00221 |
-| gain_error_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -0.5369 (tt) | -0.5368 (tt) | +0.000105 | -0.6622 (ss) | -0.6601 (ss) | +0.00208 |
-| offset | offset.input_offset_mv | -1.5 to 1.5 mV | extracted | -0.7078 (tt sample 6) | -0.6567 (tt sample 22) | margin +0.0511 | -0.715 (ss sample 6) | -0.6622 (ss sample 22) | margin +0.0528 |
+| function_typ | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6601 (tt) | -0.6625 (tt) | -0.00238 | -0.6601 (tt) | -0.6625 (tt) | -0.00238 |
+| function | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6601 (tt) | -0.6625 (tt) | -0.00238 | -0.7989 (ss) | -0.8005 (ss) | -0.0016 |
+| gain_error_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.02142 (tt) | -0.02069 (tt) | +0.000725 | -0.1733 (ss) | -0.1716 (ss) | +0.0017 |
+| gain_error_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -0.5369 (tt) | -0.5354 (tt) | +0.00157 | -0.6622 (ss) | -0.6585 (ss) | +0.00368 |
+| offset | offset.input_offset_mv | -1.5 to 1.5 mV | extracted | -0.7078 (tt sample 6) | 0.7696 (tt sample 28) | margin -0.0619 | -0.715 (ss sample 6) | 0.773 (ss sample 28) | margin -0.058 |
 | swing_high | swing.out_high_v | 1.55 V or more | extracted | 1.58 (tt vdd=1.71) | 1.58 (tt vdd=1.71) | +2e-05 | 1.565 (ff vdd=1.71) | 1.566 (ff vdd=1.71) | +2e-05 |
-| swing_low | swing.out_low_v | 0.25 V or less | extracted | 0.1852 (tt vdd=1.71) | 0.1852 (tt vdd=1.71) | -1.6e-05 | 0.2198 (ff vdd=1.71) | 0.2198 (ff vdd=1.71) | -1.8e-05 |
-| cmrr | cmrr.cmrr_db | 66 dB or more | extracted | 97.69 (tt sample 27) | 100.9 (tt sample 26) | margin +3.21 | 96.63 (ss sample 10) | 98.63 (ss sample 26) | margin +2 |
-| wakeup | wakeup.settle_us | 40 us or less | extracted | 26.27 (tt) | 26.39 (tt) | +0.121 | 26.72 (ss) | 26.92 (ss) | +0.193 |
-| noise | noise.input_nv_per_rthz | 80 nV/rtHz or less | extracted | 56.59 (tt) | 56.63 (tt) | +0.0442 | 60.04 (ff) | 60.04 (ff) | +0.0039 |
-| supply_active | supply.active_ua | 450 uA or less | extracted | 373 (tt) | 372.4 (tt) | -0.616 | 373 (tt) | 372.4 (tt) | -0.616 |
-| supply_off | supply.off_na | 200 nA or less | extracted | - | - | - | 10.91 (ff) | 11.73 (ff) | +0.824 |
+| swing_low | swing.out_low_v | 0.25 V or less | extracted | 0.1852 (tt vdd=1.71) | 0.1852 (tt vdd=1.71) | -2.5e-05 | 0.2198 (ff vdd=1.71) | 0.2198 (ff vdd=1.71) | -2.4e-05 |
+| cmrr | cmrr.cmrr_db | 66 dB or more | extracted | 97.69 (tt sample 27) | 101.7 (tt sample 20) | margin +4.02 | 96.63 (ss sample 10) | 95.17 (ss sample 21) | margin -1.46 |
+| wakeup | wakeup.settle_us | 40 us or less | extracted | 26.27 (tt) | 26.38 (tt) | +0.109 | 26.72 (ss) | 26.9 (ss) | +0.172 |
+| noise | noise.input_nv_per_rthz | 80 nV/rtHz or less | extracted | 56.59 (tt) | 56.62 (tt) | +0.0295 | 60.04 (ff) | 60.03 (ff) | -0.0086 |
+| supply_active | supply.active_ua | 450 uA or less | extracted | 373 (tt) | 373.6 (tt) | +0.606 | 373 (tt) | 373.6 (tt) | +0.606 |
+| supply_off | supply.off_na | 200 nA or less | extracted | - | - | - | 10.91 (ff) | 11.55 (ff) | +0.638 |
 | sequencer_leakage | supply.sequencer_leak_na | reported | extracted | - | - | - | 5.913 | 5.913 | - |
-| stability_outer | stability.pm_outer_deg | 45 deg or more | extracted | 75.48 (tt) | 75.71 (tt) | +0.237 | 73.45 (ff) | 73.81 (ff) | +0.359 |
-| stability_inner | stability.pm_inner_deg | 45 deg or more | extracted | 68.45 (tt) | 68.76 (tt) | +0.309 | 63.59 (ff) | 64.05 (ff) | +0.46 |
-| startup_enable | startup.enable_us | 10 us or less | extracted | 2.141 (tt) | 2.489 (tt) | +0.348 | 2.987 (ss) | 3.202 (ss) | +0.215 |
-| startup_ramp | startup.ramp_us | 10 us or less | extracted | 0 (tt) | 0 (tt) | +0 | 1.153 (ss) | 1.245 (ss) | +0.092 |
-| model_wakeup | model.wakeup_error_pct | -15 to 15 % | model against extracted | -0.4993 (tt) | 3.486 (tt) | +3.99 | -6.606 (ff) | -5.367 (ff) | +1.24 |
-| model_average_current | model.average_current_ua | reported | model against extracted | 1.089 | 1.087 | - | 0.9133 to 1.361 | 0.9103 to 1.36 | - |
+| stability_outer | stability.pm_outer_deg | 45 deg or more | extracted | 75.48 (tt) | 75.44 (tt) | -0.0351 | 73.45 (ff) | 73.48 (ff) | +0.0296 |
+| stability_inner | stability.pm_inner_deg | 45 deg or more | extracted | 68.45 (tt) | 68.89 (tt) | +0.441 | 63.59 (ff) | 64.23 (ff) | +0.639 |
+| startup_enable | startup.enable_us | 10 us or less | extracted | 2.141 (tt) | 2.444 (tt) | +0.303 | 2.987 (ss) | 3.146 (ss) | +0.159 |
+| startup_ramp | startup.ramp_us | 10 us or less | extracted | 0 (tt) | 0 (tt) | +0 | 1.153 (ss) | 1.194 (ss) | +0.0411 |
+| model_wakeup | model.wakeup_error_pct | -15 to 15 % | model against extracted | -0.4993 (tt) | 4.226 (tt) | +4.73 | -6.606 (ff) | -5.304 (ff) | +1.3 |
+| model_average_current | model.average_current_ua | reported | model against extracted | 1.096 | 1.097 | - | 0.9161 to 1.37 | 0.9166 to 1.374 | - |
 | sequencer_bench | sequencer.failures | 0 or less | RTL with the model, gates | 0 (tt) | 0 (tt) | +0 | 0 (tt) | 0 (tt) | +0 |
 | sequencer_reset | sequencer.reset_unknowns | 0 or less | RTL with the model, gates | 0 (tt) | 0 (tt) | +0 | 0 (tt) | 0 (tt) | +0 |
 | flow_setup | flow.setup_slack_ns | 0 ns or more | routed sequencer | 797.1 (tt) | 797.1 (tt) | +0 | 797.1 (tt) | 797.1 (tt) | +0 |
 | flow_hold | flow.hold_slack_ns | 0 ns or more | routed sequencer | 0.1928 (tt) | 0.1928 (tt) | +0 | 0.1928 (tt) | 0.1928 (tt) | +0 |
 | flow_drc | flow.drc_violations | 0 or less | routed sequencer | 0 (tt) | 0 (tt) | +0 | 0 (tt) | 0 (tt) | +0 |
-| drift | drift.offset_drift_uv_per_c | -5 to 5 uV/C | extracted | 0.04806 (tt sample 18) | 0.05068 (tt sample 18) | margin -0.00262 | 0.04806 (tt sample 18) | 0.05068 (tt sample 18) | margin -0.00262 |
-| wakeup_g10 | wakeup_g10.settle_us | 20 us or less | extracted | 6.991 (tt) | 7.012 (tt) | +0.0209 | 7.058 (ss) | 7.077 (ss) | +0.0185 |
-| ready_settled | ready.worst_margin_us | 0 us or more | extracted | 0.5123 (tt ready_case=4) | 0.4915 (tt ready_case=4) | -0.0208 | 0.4452 (ss ready_case=4) | 0.4263 (ss ready_case=4) | -0.019 |
-| ready_settled_g100 | wakeup.ready_margin_us | 0 us or more | extracted | 2.236 (tt) | 2.114 (tt) | -0.121 | 1.779 (ss) | 1.586 (ss) | -0.193 |
-| ready_settled_g10 | wakeup_g10.ready_margin_us | 0 us or more | extracted | 0.5123 (tt) | 0.4914 (tt) | -0.0209 | 0.4453 (ss) | 0.4268 (ss) | -0.0185 |
-| ready_settled_g10_hot | wakeup_g10.ready_margin_us | 0 us or more | extracted | - | - | - | 0.3875 (ss temp=85) | 0.3685 (ss temp=85) | -0.019 |
-| gain_ratiometric_g10 | gain.error_ratio_g10_pct | -1 to 1 % | extracted | -0.4113 (tt sample 23) | 0.3864 (tt sample 22) | margin +0.0249 | -0.822 (ss sample 23) | -0.6898 (ss sample 27) | margin +0.132 |
-| gain_ratiometric_g100 | gain.error_ratio_g100_pct | -2 to 2 % | extracted | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 | -1.441 (ss sample 23) | -1.397 (ss sample 27) | margin +0.0449 |
-| gain_mismatch_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.4113 (tt sample 23) | 0.3864 (tt sample 22) | margin +0.0249 | -0.4113 (tt sample 23) | 0.3864 (tt sample 22) | margin +0.0249 |
-| gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 | -1.071 (tt sample 23) | -1.061 (tt sample 27) | margin +0.00939 |
+| drift | drift.offset_drift_uv_per_c | -5 to 5 uV/C | extracted | 0.04806 (tt sample 18) | -0.05538 (tt sample 8) | margin -0.00732 | 0.04806 (tt sample 18) | -0.05538 (tt sample 8) | margin -0.00732 |
+| wakeup_g10 | wakeup_g10.settle_us | 20 us or less | extracted | 6.991 (tt) | 7.013 (tt) | +0.0225 | 7.058 (ss) | 7.084 (ss) | +0.0254 |
+| ready_settled | ready.worst_margin_us | 0 us or more | extracted | 0.5123 (tt ready_case=4) | 0.4898 (tt ready_case=4) | -0.0225 | 0.4452 (ss ready_case=4) | 0.4196 (ss ready_case=4) | -0.0257 |
+| ready_settled_g100 | wakeup.ready_margin_us | 0 us or more | extracted | 2.236 (tt) | 2.127 (tt) | -0.109 | 1.779 (ss) | 1.607 (ss) | -0.172 |
+| ready_settled_g10 | wakeup_g10.ready_margin_us | 0 us or more | extracted | 0.5123 (tt) | 0.4898 (tt) | -0.0225 | 0.4453 (ss) | 0.42 (ss) | -0.0254 |
+| ready_settled_g10_hot | wakeup_g10.ready_margin_us | 0 us or more | extracted | - | - | - | 0.3875 (ss temp=85) | 0.3575 (ss temp=85) | -0.03 |
+| noise_sample | noise.sample_uv | reported | extracted | 10.67 | 10.43 | - | 9.386 to 12.37 | 9.205 to 12.06 | - |
+| noise_lf | noise.lf_uv | reported | extracted | 5.131 | 5.032 | - | 4.57 to 5.883 | 4.498 to 5.752 | - |
+| gain_ratiometric_g10 | gain.error_ratio_g10_pct | -1 to 1 % | extracted | -0.4113 (tt sample 23) | -0.3508 (tt sample 11) | margin +0.0605 | -0.822 (ss sample 23) | -0.721 (ss sample 11) | margin +0.101 |
+| gain_ratiometric_g100 | gain.error_ratio_g100_pct | -2 to 2 % | extracted | -1.071 (tt sample 23) | -1.07 (tt sample 3) | margin +0.00091 | -1.441 (ss sample 23) | -1.33 (ss sample 3) | margin +0.112 |
+| gain_mismatch_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.4113 (tt sample 23) | -0.3508 (tt sample 11) | margin +0.0605 | -0.4113 (tt sample 23) | -0.3508 (tt sample 11) | margin +0.0605 |
+| gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -1.071 (tt sample 23) | -1.07 (tt sample 3) | margin +0.00091 | -1.071 (tt sample 23) | -1.07 (tt sample 3) | margin +0.00091 |
+| stability | follower.pm_deg | 45 deg or more | op-amp alone | 62.6 (tt) | 63.33 (tt) | +0.729 | 57.21 (ff) | 58.18 (ff) | +0.973 |
+| divider | divider.error_g100_pct | -2 to 2 % | gain network alone | -0.5944 (tt sample 21) | -0.7548 (tt sample 20) | margin -0.16 | -0.5944 (tt sample 21) | -0.7548 (tt sample 20) | margin -0.16 |
+| hold | hold.error_pct | -1 to 1 % | hold alone | -0.06022 (tt) | -0.05954 (tt) | +0.000685 | -0.2212 (ss) | -0.2171 (ss) | +0.00412 |
+| startup | startup.enable_us | 10 us or less | extracted | 2.141 (tt) | 2.444 (tt) | +0.303 | 2.987 (ss) | 3.146 (ss) | +0.159 |
 <!-- results table: end -->
 
 ### 2.1 The drawn blocks
@@ -167,7 +173,8 @@ Other targets serve the design and are not part of CI.
 | Target              | What it does |
 |---------------------|--------------|
 | `make layout`       | Draws `build/layout/CELL.gds` for wb_mdoa, wb_feedback, wb_hold and wb_bias |
-| `make test-layout`  | Tests of the matching check and the picture script, then the check on the built GDS |
+| `make test-layout`  | Tests of the matching check, the string check and the picture script, then both checks on the built GDS |
+| `make check-string` | The string check alone on `build/layout/wb_feedback.gds`: centroids of the units and the links in series with unit 1 |
 | `make layout-picture` | Writes `doc/CELL_layout.png` of each drawn block from the built GDS |
 | `make crossings`    | The benches of each block at the seven crossings of `sweeps/corners.toml`, into `build/signoff/crossings` and `build/signoff/crossings_mdoa` |
 | `make gain-rc`      | The gain bench with wb_mdoa and wb_feedback extracted with resistance and capacitance, into `build/signoff/gain_rc` |
@@ -237,7 +244,7 @@ The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layouts `buil
 
 ## 6 Status
 
-The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the layout from source and calls `make test`. On a fresh clone of commit ea90cc3 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 838 s (14.0 minutes), of which `make test` took 835 s and the rows of `signoff run signoff/wetbridge.toml` 784 s. The longest runs were the `supply` bench at ff and tt (246 s and 244 s), the `model` bench at ss, tt and ff (221, 211 and 193 s, each running seven ngspice decks, three at a time, and the model) and the `swing` sweep at ss (195 s). Run times are read from the creation and last change of each run's log in that clone's `build/signoff/wetbridge/spec`. The stock flow of the sequencer ran once inside the `flow` bench, in about 100 s. An earlier CI run of commit fe5ac2d, without the model, the sequencer benches and the flow, took 1534 s on this machine type; the reason for the shorter time now was not examined.
+The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the four layouts from source and calls `make test`. On a fresh clone of commit 09ecae2 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 1204 s (20.1 minutes), of which `make test` took 1200 s. The four block configurations took under a minute each, and the rows of `signoff run signoff/wetbridge.toml` took 1094 s and its three faults 39 s. The longest runs were the `ready` bench's case 4 at ss (330 s), the `supply` bench at ff and tt (318 s and 315 s) and the `model` bench at ss, tt and ff (292, 272 and 267 s, each running seven ngspice decks, three at a time, and the model). Run times are read from the times of each run's deck and log in that clone's `build/signoff/wetbridge/spec`. The stock flow of the sequencer ran once inside the `flow` bench. With the op-amp alone drawn, the same job took 838 s; it now also draws and signs off three more blocks, and every bench of the channel simulates them extracted.
 
 `signoff run` ends SIGNOFF PASS on all five configurations. `signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml` each pass DRC in KLayout and Magic, LVS in netgen, extraction and the block's own row at tt, ss and ff, and the op-amp's planted layout fault is caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF PASS: every row is met at each of its corners with all four blocks extracted, the model agrees with the transistors within -5.3 to +4.3 % at tt, ss and ff, the sequencer's testbench counts no failure in 1332 checks, the reset test finds no unknown output, and the routed sequencer has 797.1 ns of setup slack, 0.19 ns of hold slack and no router violation. `signoff/pending` is empty.
 
