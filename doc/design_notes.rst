@@ -220,11 +220,14 @@ combined models, or from ``signoff sim`` on the named bench.
   -format slack_only`` for setup and hold at each corner to
   ``6_corner_slack.rpt``. ``scripts/flow_figures.py`` reads that report and
   fails unless its worst slack matches the flow's own metric within 1 ps.
-- The self-checking testbench compares READY with OUT and not CONNECT with
+- The self-checking testbench compared READY with OUT and not CONNECT with
   YA. A gain-100 CONNECT count cut from 22 to 8 passed it in a scratch copy,
-  because the model's YA still settles before READY; the transistor rows
-  ``ready_settled*`` of ``signoff/wetbridge.toml`` hold the margins that the
-  counts set.
+  because the model's YA still settles before READY. The testbench now also
+  checks in every wake-up and restart that the model's YA is within 0.1 % of
+  its held value before CONNECT rises. With the same cut in a scratch copy
+  (``make sequencer-bench``) that check failed in all six gain-100 wake-ups
+  and restarts, while the READY check failed in four of them; the -5 mV
+  wake-up and the range change from 10 to 100 failed on YA alone.
 
 1.9 Datasheet curves
 --------------------

@@ -261,8 +261,8 @@ The findings and their cover are listed in the following table.
      - minor
      - The testbench also checks, in every wake-up and restart, that YA of the
        model is within 0.1 % of its held value before CONNECT rises. With the
-       gain-100 CONNECT count cut to 8 in a scratch copy it failed the range
-       change from 10 to 100, which the OUT check alone passed.
+       gain-100 CONNECT count cut to 8 in a scratch copy it failed all six
+       gain-100 cases, two of which the OUT check alone passed.
      - Row ``sequencer_bench``.
    * - L8
      - The model took its powered-down current from an operating point with

@@ -244,7 +244,7 @@ The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layouts `buil
 
 ## 6 Status
 
-The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the four layouts from source and calls `make test`. On a fresh clone of commit 09ecae2 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 1204 s (20.1 minutes), of which `make test` took 1200 s. The four block configurations took under a minute each, and the rows of `signoff run signoff/wetbridge.toml` took 1094 s and its three faults 39 s. The longest runs were the `ready` bench's case 4 at ss (330 s), the `supply` bench at ff and tt (318 s and 315 s) and the `model` bench at ss, tt and ff (292, 272 and 267 s, each running seven ngspice decks, three at a time, and the model). Run times are read from the times of each run's deck and log in that clone's `build/signoff/wetbridge/spec`. The stock flow of the sequencer ran once inside the `flow` bench. With the op-amp alone drawn, the same job took 838 s; it now also draws and signs off three more blocks, and every bench of the channel simulates them extracted.
+The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the four layouts from source and calls `make test`. On a fresh clone of commit 09ecae2 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 1204 s (20.1 minutes), of which `make test` took 1200 s. The four block configurations took under a minute each, and the rows of `signoff run signoff/wetbridge.toml` took 1094 s and its three faults 39 s. The longest runs were the `ready` bench's case 4 at ss (330 s), the `supply` bench at ff and tt (318 s and 315 s) and the `model` bench at ss, tt and ff (292, 272 and 267 s, each running seven ngspice decks, three at a time, and the model). Run times are read from the times of each run's deck and log in that clone's `build/signoff/wetbridge/spec`. The stock flow of the sequencer ran once inside the `flow` bench. A second `.ci/run`, on a fresh clone of commit 365ffed (which changes only the README and the pending list), passed in 1425 s with the same 529 values; the channel's rows took 1281 s there, and the cause of the longer time was not examined. With the op-amp alone drawn, the same job took 838 s; it now also draws and signs off three more blocks, and every bench of the channel simulates them extracted.
 
 `signoff run` ends SIGNOFF PASS on all five configurations. `signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml` each pass DRC in KLayout and Magic, LVS in netgen, extraction and the block's own row at tt, ss and ff, and the op-amp's planted layout fault is caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF PASS: every row is met at each of its corners with all four blocks extracted, the model agrees with the transistors within -5.3 to +4.3 % at tt, ss and ff, the sequencer's testbench counts no failure in 1332 checks, the reset test finds no unknown output, and the routed sequencer has 797.1 ns of setup slack, 0.19 ns of hold slack and no router violation. `signoff/pending` is empty.
 
