@@ -7,9 +7,8 @@ PYTHON      ?= python3
 PYTHON_EXE  ?= /opt/eda/bin/python3
 SIGNOFF     ?= signoff
 CONFIG      := signoff/wetbridge.toml
-CONFIG_MDOA := signoff/wb_mdoa.toml
 # each drawn block alone, then the channel on the four extracted blocks
-CONFIGS     := $(CONFIG_MDOA) signoff/wb_feedback.toml signoff/wb_hold.toml signoff/wb_bias.toml $(CONFIG)
+CONFIGS      = $(LAYOUT_CELLS:%=signoff/%.toml) $(CONFIG)
 
 export PDK_ROOT
 
@@ -108,12 +107,11 @@ test-doc:
 
 # the README's results table, from the schematic runs and the extracted runs
 # of the channel and of each drawn block
-RESULTS_BLOCKS    := wb_mdoa wb_feedback wb_hold wb_bias
-RESULTS_SCHEMATIC ?= build/signoff/schematic/spec/values.csv $(RESULTS_BLOCKS:%=build/signoff/schematic_%/spec/values.csv)
-RESULTS_EXTRACTED ?= build/signoff/wetbridge/spec/values.csv $(RESULTS_BLOCKS:%=build/signoff/%/spec/values.csv)
+RESULTS_SCHEMATIC ?= build/signoff/schematic/spec/values.csv $(LAYOUT_CELLS:%=build/signoff/schematic_%/spec/values.csv)
+RESULTS_EXTRACTED ?= build/signoff/wetbridge/spec/values.csv $(LAYOUT_CELLS:%=build/signoff/%/spec/values.csv)
 results-table:
 	$(PYTHON) scripts/results_table.py --spec signoff/wetbridge.limits.toml signoff/wetbridge.toml \
-	    $(RESULTS_BLOCKS:%=signoff/%.limits.toml) \
+	    $(LAYOUT_CELLS:%=signoff/%.limits.toml) \
 	    --schematic $(RESULTS_SCHEMATIC) --extracted $(RESULTS_EXTRACTED) --readme README.md \
 	    --view "model=model against extracted" --view "sequencer=RTL with the model, gates" \
 	    --view "flow=routed sequencer" --view "follower=op-amp alone" --view "divider=gain network alone" \
