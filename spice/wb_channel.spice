@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt wb_channel AVDD VSS INP INN VCM OUT EN BIASOK
-+ PULL PULL_N CONNECT CONNECT_N G100 G100_N
++ PULL PULL_N CONNECT CONNECT_N G100 G100_N CHOPQ CHOPQ_N
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -16,8 +16,8 @@ xbias AVDD VSS EN NBIAS PCAS PDN BIASOK wb_bias
 * ------------------------------------------------------------------------------
 
 * XA drives the pin, XB closes the loop through YB
-xa AVDD VSS INP INN VCM YB YA NBIAS PCAS PDN EN wb_mdoa
-xb AVDD VSS INN INP FB  YB YB NBIAS PCAS PDN EN wb_mdoa
+xa AVDD VSS INP INN VCM YB YA NBIAS PCAS PDN EN CHOPQ CHOPQ_N wb_mdoa
+xb AVDD VSS INN INP FB  YB YB NBIAS PCAS PDN EN CHOPQ CHOPQ_N wb_mdoa
 
 * ------------------------------------------------------------------------------
 * Gain network and hold

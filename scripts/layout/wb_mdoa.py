@@ -7,8 +7,8 @@ import sys
 
 import klayout.db as db
 
-from drawing import (FLIP_X, FLIP_Y, HEAD, MCON, MCON_SPACE, R0, R90, TAP, TURN, Art, LayoutError, Row, box,
-                     command, finish, frame, kit_cell, nm, rails, row_extent)
+from drawing import (FLIP_X, FLIP_Y, HEAD, MCON, MCON_SPACE, R0, R90, TAP, TURN, Art, Device, LayoutError, Row,
+                     box, command, finish, frame, kit_cell, nm, rails, row_extent)
 
 # ------------------------------------------------------------------------------
 # Kit-drawn devices
@@ -34,6 +34,12 @@ def kit_cells(art, path):
     return capacitor, resistor, plate.bbox()
 
 
+def switch_cells(art, path):
+    """The chopper switches that Magic drew, one cell for each kind."""
+    names = ("switch_input_n", "switch_input_p", "switch_drain_n", "switch_mirror_p")
+    return {name: kit_cell(art, path, name, f"wb_mdoa_{name}") for name in names}
+
+
 # ------------------------------------------------------------------------------
 # Floorplan, in um
 # ------------------------------------------------------------------------------
@@ -49,12 +55,12 @@ WELL_X       = 1.6      # half the space between the diffusions of side-by-side 
 WELL_Y       = 2.4      # half the space between the two rows of wells
 TAIL_WIDTH   = 46.0     # width of each of the four tail strings
 TAIL_LENGTH  = 0.9
-TRACKS       = {"P1": 1.5, "N1": 0.5, "P2": -0.5, "N2": -1.5}   # gate tracks in the channel
+TRACKS       = {"GP1": 1.5, "GN2": 0.5, "GN1": -0.5, "GP2": -1.5}   # gate tracks in the channel
 TRACK_HALF   = 0.35
 STUB         = 0.36
 
 # vertical third-metal wires between the blocks
-CHANNEL      = {"NBIAS": 56.6, "MIRROR": 57.8, "STAGE1": 59.0}
+CHANNEL      = {"NBIAS": 56.6, "MIRROR": 57.8, "STAGE1": 59.0, "DP": 60.2, "DN": 61.4}
 CHANNEL_HALF = 0.4
 
 # mirror row above the input array
@@ -105,8 +111,8 @@ H = nm(IN_WIDTH)
 WELL_RING  = box(-300, -740, W + 300, H + 750)       # inner edge of the p-tap ring
 WELL_HOLE  = box(-960, -1400, W + 960, H + 1410)     # opening in the n-well
 WELL_COMB  = box(15, H + 150, W - 15, H + 1600)      # first-metal TAIL comb, over the dummies' bars
-BUS_A      = (2000, 6000)                            # STAGE1 bus over the diffusion
-BUS_B      = (8000, 12000)                           # MIRROR bus
+BUS_A      = (2000, 6000)                            # DP bus over the diffusion
+BUS_B      = (8000, 12000)                           # DN bus
 
 
 class InputArray:
@@ -154,7 +160,7 @@ class InputArray:
         art = self.art
         for net, device in (("a", "P"), ("b", "N")):
             bar = row.placed(row.bar(net, "bottom"))
-            low, high = track(f"{device}{pair}")
+            low, high = track(f"G{device}{pair}")
             x = bar.left + 1000 if name in ("TL", "TR") else bar.right - 1000 - nm(STUB)
             art.rect("met1", box(x, min(bar.bottom, low), x + nm(STUB), max(bar.top, high)))
             art.via("via1", box(x, low, x + nm(STUB), high))
@@ -247,18 +253,228 @@ class InputArray:
             art.via("via1", box(-sign * (inner + 400), low, -sign * (inner + 1900), high))
 
     def draw_lines(self):
-        """Second-metal STAGE1, MIRROR and NBIAS lines out to the channel."""
+        """Second-metal DP, DN and NBIAS lines out to the channel.
+
+        DP and DN both run on past the farther of their two risers, so that
+        the two drain nets are drawn alike up to the drain chopper.
+        """
         art = self.art
         start = -nm(WELL_X) - W + 100
+        end = nm(max(CHANNEL["DP"], CHANNEL["DN"]) + CHANNEL_HALF) + 200
         for sign in (1, -1):
-            for net, (low, high) in (("STAGE1", BUS_A), ("MIRROR", BUS_B)):
+            for net, (low, high) in (("DP", BUS_A), ("DN", BUS_B)):
                 y1, y2 = sign * (nm(WELL_Y) + low), sign * (nm(WELL_Y) + high)
-                end = nm(CHANNEL[net] + CHANNEL_HALF)
                 self.lines[net, sign] = art.rect("met2", box(start, y1, end, y2))
             pads = [pad for pad in self.nbias_pads.values() if (pad.center().y > 0) == (sign > 0)]
             low, high = pads[0].bottom, pads[0].top
-            end = nm(CHANNEL["NBIAS"] + CHANNEL_HALF)
-            self.lines["NBIAS", sign] = art.rect("met2", box(min(pad.left for pad in pads), low, end, high))
+            self.lines["NBIAS", sign] = art.rect("met2", box(min(pad.left for pad in pads), low,
+                                                             nm(CHANNEL["NBIAS"] + CHANNEL_HALF), high))
+
+
+# ------------------------------------------------------------------------------
+# Chopper switches
+# ------------------------------------------------------------------------------
+
+STRIP_HALF = 130      # first metal on a switch strip under via1
+GATE_BAR   = 340      # height of a first-metal gate bar with via1 in it
+GATE_LINE  = 400      # height of a second-metal gate line
+
+
+def strip_via(art, strip, low, high):
+    """Via1 cuts down a switch strip between low and high, on first metal wide enough for them."""
+    centre = strip.center().x
+    art.rect("met1", box(centre - STRIP_HALF, strip.bottom, centre + STRIP_HALF, strip.top))
+    art.cuts("via1", box(centre - 75, low + 85, centre + 75, high - 85), 150, 170)
+
+
+def bar_via(art, x, bar):
+    """One via1 in a first-metal gate bar, centred on x."""
+    art.cuts("via1", box(x - 75, bar.bottom + 95, x + 75, bar.top - 95), 150, 170)
+
+
+def join_gates(art, device):
+    """Gate contacts above and below joined round the left end; the bars above and below."""
+    link_right = device.strips[0].center().x - STRIP_HALF - 170
+    link_left = link_right - 300
+    top = min(pad.bottom for pad in device.top)
+    bottom = max(pad.top for pad in device.bottom)
+    upper = art.rect("met1", box(link_left, top, max(pad.right for pad in device.top), top + GATE_BAR))
+    lower = art.rect("met1", box(link_left, bottom - GATE_BAR, max(pad.right for pad in device.bottom), bottom))
+    art.rect("met1", box(link_left, lower.bottom, link_right, upper.top))
+    return {"top": upper, "bottom": lower, "x": (link_left + link_right) // 2}
+
+
+def gate_line(bar, side):
+    """The second-metal line over a gate bar, grown away from the diffusion."""
+    if side == "top":
+        return box(bar.left, bar.bottom, bar.right, bar.bottom + GATE_LINE)
+    return box(bar.left, bar.top - GATE_LINE, bar.right, bar.top)
+
+
+# ------------------------------------------------------------------------------
+# Input chopper (CH1)
+# ------------------------------------------------------------------------------
+
+# The sixteen switches of CH1 sit in eight wells left of the input array, one
+# p-well and one n-well for each gate net, each tied to its net. The cells form
+# a quad about the channel as the input wells do, GP1 top left, GN2 top right,
+# GP2 bottom left and GN1 bottom right, so that the switches of pair 1 mirror
+# those of pair 2 about the array's centre line. The p-wells share a deep
+# n-well on AVDD beside the channel, and the n-wells sit 4.5 um beyond it. In
+# each cell the switch from the pair's own input is on the left and the one
+# from the other input on the right, and every line runs out on second metal
+# to the port column at the left edge.
+CHOP_X       = -72700                 # centre of the quad
+CELL_X       = 6110                   # cell centre from the quad centre
+CELL_HALF    = (4800, 6100)           # half the inner size of a cell's tap ring
+SWITCH_Y     = {"n": 7760, "p": 26960}                        # device centres from the channel
+SWITCH_X     = {"n": (-1700, 1700), "p": (-2200, 2200)}       # own and other switch
+CELL_BANDS   = {"G": (-4500, -3100), "LX": (-2600, -1200), "LY": (-700, 700),
+                "RX": (1200, 2600), "RY": (3100, 4500)}       # from the device centre, outward
+CELL_MARGIN  = 250                    # well beyond a cell's tap ring
+RISER_X      = 3600                   # gate net riser from the cell centre
+VSS_STRIP_Y  = 17700                  # substrate taps between the two kinds of well
+CHOP_TOP     = 34120                  # inner edge of the quad's p-tap ring
+PORT_X       = {"P1": -88000, "N1": -89000, "P2": -90000, "N2": -91000, "CHOPQ": -92000, "CHOPQ_N": -93000}
+PORT_HALF    = 300
+CHOP_AVDD_X  = -66000                 # riser from the deep n-well's ring to the mirror's ring
+
+# gate net, own input, other input of each cell
+QUAD = {
+    ("left", 1):   ("GP1", "P1", "N1"),
+    ("right", 1):  ("GN2", "N2", "P2"),
+    ("left", -1):  ("GP2", "P2", "N2"),
+    ("right", -1): ("GN1", "N1", "P1"),
+}
+
+# gates of the own and the other switch
+CELL_GATES = {"n": ("CHOPQ_N", "CHOPQ"), "p": ("CHOPQ", "CHOPQ_N")}
+
+
+class SwitchCell:
+    """The two switches of one gate net and one kind, in a well tied to that net."""
+
+    def __init__(self, art, cell, kind, column, sign):
+        self.art, self.kind, self.column, self.sign = art, kind, column, sign
+        self.gate, own, other = QUAD[column, sign]
+        self.x = CHOP_X + (-CELL_X if column == "left" else CELL_X)
+        self.y = sign * SWITCH_Y[kind]
+        self.devices = [Device(art, cell, self.x + offset, self.y, anchor="centre") for offset in SWITCH_X[kind]]
+        half_x, half_y = CELL_HALF
+        inner = box(self.x - half_x, self.y - half_y, self.x + half_x, self.y + half_y)
+        self.sides = art.ring("p" if kind == "n" else "n", inner, metal=("left", "right"))
+        self.well = inner.enlarged(TAP + CELL_MARGIN, TAP + CELL_MARGIN)
+        if kind == "p":
+            art.rect("nwell", self.well)
+
+        # lines that leave the cell: net, y range, right end
+        self.lines = []
+        outer, inner_side = ("top", "bottom") if sign > 0 else ("bottom", "top")
+        letter = "L" if column == "left" else "R"
+        for device, net, band, gate, side in ((self.devices[0], own, letter + "X", CELL_GATES[kind][0], outer),
+                                              (self.devices[1], other, letter + "Y", CELL_GATES[kind][1], inner_side)):
+            low, high = self.band(band)
+            for index, strip in enumerate(device.strips):
+                if index % 2:
+                    strip_via(art, strip, low, high)
+            self.lines.append((net, (low, high), device.strips[-1].right + 200))
+            bars = join_gates(art, device)
+            bar_via(art, bars["x"], bars[side])
+            line = gate_line(bars[side], side)
+            self.lines.append((gate, (line.bottom, line.top), bars["x"] + 200))
+
+        # gate net on every outer strip, the ring and the riser
+        low, high = self.band("G")
+        for device in self.devices:
+            for strip in device.strips[::2]:
+                strip_via(art, strip, low, high)
+        self.g_band = art.rect("met2", box(self.sides["left"].left, low, self.sides["right"].right, high))
+        side = self.sides["right"]
+        art.cuts("via1", box(side.left + 130, low + 85, side.right - 130, high - 85), 150, 170)
+        self.riser_x = self.x + RISER_X
+
+    def band(self, name):
+        low, high = CELL_BANDS[name]
+        if self.sign > 0:
+            return self.y + low, self.y + high
+        return self.y - high, self.y - low
+
+
+class InputChopper:
+    """CH1: the quad of switch cells, its wells and rings, and the port column."""
+
+    def __init__(self, art, cells, inputs):
+        self.art = art
+        self.cells = [SwitchCell(art, cells[f"switch_input_{kind}"], kind, column, sign)
+                      for kind in ("n", "p") for sign in (1, -1) for column in ("left", "right")]
+        self.draw_wells()
+        self.draw_lines()
+        self.draw_risers(inputs)
+
+    def draw_wells(self):
+        art = self.art
+        holes = [cell.well for cell in self.cells if cell.kind == "n"]
+        left = min(hole.left for hole in holes)
+        right = max(hole.right for hole in holes)
+        top = max(hole.top for hole in holes)
+
+        # deep n-well under the p-wells, with its n-tap ring on AVDD
+        nwell = box(left - 1500, -top - 1500, right + 1500, top + 1500)
+        art.rect("dnwell", nwell.enlarged(-400, -400))
+        region = db.Region(nwell)
+        for hole in holes:
+            region -= db.Region(hole)
+        art.region("nwell", region)
+        ring = art.ring("n", box(left - 450, -top - 450, right + 450, top + 450), metal=("top",))
+        self.avdd = ring["top"]
+
+        # p-tap ring on VSS round the quad, with strips between the two kinds of well
+        inner = box(nwell.left - 400, -CHOP_TOP, nwell.right + 400, CHOP_TOP)
+        sides = art.ring("p", inner, metal=("bottom", "top", "left", "right"))
+        self.rails = rails(art, sides)
+        for sign in (1, -1):
+            low = sign * VSS_STRIP_Y
+            art.tap("p", box(inner.left, min(low, low + sign * TAP), inner.right, max(low, low + sign * TAP)))
+
+    def draw_lines(self):
+        """Second-metal lines from the cells to the port column, with one via2 each."""
+        art = self.art
+        spans = {}
+        for cell in self.cells:
+            for net, (low, high), end in cell.lines:
+                key = (net, low, high)
+                spans[key] = max(spans.get(key, end), end)
+        reach = {net: [] for net in PORT_X}
+        for (net, low, high), end in sorted(spans.items()):
+            x = PORT_X[net]
+            art.rect("met2", box(x - PORT_HALF, low, end, high))
+            art.via("via2", box(x - PORT_HALF, low, x + PORT_HALF, high))
+            reach[net] += [low, high]
+        self.reach = {net: (min(values), max(values)) for net, values in reach.items()}
+
+    def draw_risers(self, inputs):
+        """Each gate net on third metal from its two cells down to its track."""
+        art = self.art
+        self.tracks = {}
+        for cell in self.cells:
+            if cell.kind != "n":
+                continue
+            partner = next(other for other in self.cells if other.kind == "p" and other.gate == cell.gate)
+            low, high = track(cell.gate)
+            x = cell.riser_x
+            reach = partner.g_band
+            riser = art.rect("met3", box(x - PORT_HALF, min(low, reach.bottom), x + PORT_HALF,
+                                         max(high, reach.top)))
+            for shape in (cell.g_band, partner.g_band):
+                art.via("via2", box(riser.left, shape.bottom, riser.right, shape.top))
+            art.via("via2", box(riser.left, low, riser.right, high))
+            start = inputs.tracks[cell.gate].left
+            self.tracks[cell.gate] = art.rect("met2", box(riser.left, low, start + 1000, high))
+
+        # the quad's rails joined to the input array's, and AVDD up to the mirror's ring
+        for side in ("top", "bottom"):
+            rail = self.rails[side]
+            art.rect("met1", box(rail.right - 100, rail.bottom, inputs.rails["left"].left + 100, rail.top))
 
 
 # ------------------------------------------------------------------------------
@@ -267,34 +483,58 @@ class InputArray:
 
 # Twenty fingers in the order A B B A repeated, A for xmirror1 and B for
 # xmirror2, with each drain shared by two fingers of one device. The cascode
-# islands follow in the order xcas1 xcas2 xcas2 xcas1, then the pull-up.
-MIRROR_REGIONS = ["avdd" if index % 2 else ("c1" if index // 2 % 2 == 0 else "c2")
+# islands follow in the order xcas1 xcas2 xcas2 xcas1, then the pull-up. CH3
+# sits at the left end of the row in the same n-well, eight single fingers in
+# the order A B C D D C B A, so that its four switches share one centroid and
+# the drains DM1 and DM2 (d1 and d2) reach it on buses of the same length.
+MIRROR_REGIONS = ["avdd" if index % 2 else ("d1" if index // 2 % 2 == 0 else "d2")
                   for index in range(MIRROR_FINGERS + 1)]
 MIRROR_EXTENT  = row_extent(MIRROR_FINGERS, nm(MIRROR_LENGTH), MIRROR_REGIONS)
 CASCODE_NETS   = [("c1", "mirror"), ("c2", "stage1"), ("c2", "stage1"), ("c1", "mirror")]
 CASCODE_EXTENT = row_extent(2, nm(CASCODE_LENGTH), ["c1", "mirror", "c1"])
 PULLUP_END     = 450
 PULLUP_Y       = 16500
-MIRROR_BUSES   = {"c1": (800, 3800), "c2": (4400, 7400), "mirror": (8000, 11000), "stage1": (11600, 14400)}
+MIRROR_BUSES   = {"d1": (800, 3800), "d2": (4400, 7400), "c1": (800, 3800), "c2": (4400, 7400),
+                  "mirror": (8000, 11000), "stage1": (11600, 14400)}
 MIRROR_TOP     = nm(MIRROR_WIDTH) + 300      # inner edge of the top of the n-tap ring
+MIRROR_LEFT    = -12300                      # inner edge of the left of the n-tap ring
+ISLANDS_X      = MIRROR_EXTENT + 800
+
+# CH3 switches: drain, cascode source, gate
+MIRROR_SWITCHES = {
+    "dm1_cas1": ("d1", "c1", "CHOPQ"),
+    "dm1_cas2": ("d1", "c2", "CHOPQ_N"),
+    "dm2_cas2": ("d2", "c2", "CHOPQ"),
+    "dm2_cas1": ("d2", "c1", "CHOPQ_N"),
+}
+MIRROR_SWITCH_ORDER = ["dm1_cas1", "dm1_cas2", "dm2_cas2", "dm2_cas1",
+                       "dm2_cas1", "dm2_cas2", "dm1_cas2", "dm1_cas1"]
+SWITCH_PITCH   = 1400
+SWITCH_RIGHT   = -1100                       # centre of the last switch
+SWITCH_CENTRE  = 5550
+CASCODE_LINES  = {"c1": (7900, 8900), "c2": (9300, 10300)}   # from CH3 to the islands
 
 
 class Mirror:
-    """The mirror row, the cascode islands and the pull-up in one n-well."""
+    """The mirror row, the cascode islands, the pull-up and CH3 in one n-well."""
 
-    def __init__(self, art):
+    def __init__(self, art, cells):
         self.art = art
         self.place = frame(R0, nm(MIRROR_ORIGIN[0]), nm(MIRROR_ORIGIN[1]))
         self.draw()
+        self.draw_switches(cells["switch_mirror_p"])
 
     def at(self, x, y=0):
         return self.place * frame(R0, x, y)
+
+    def frame_y(self, low, high):
+        return self.place.disp.y + low, self.place.disp.y + high
 
     def draw(self):
         art = self.art
         mirror = Row(art, self.place, "p", nm(MIRROR_WIDTH), nm(MIRROR_LENGTH), ["mirror"] * MIRROR_FINGERS,
                      MIRROR_REGIONS, ["bottom"] * MIRROR_FINGERS)
-        x = MIRROR_EXTENT + 800
+        x = ISLANDS_X
         islands = []
         for source, drain in CASCODE_NETS:
             islands.append(Row(art, self.at(x), "p", nm(CASCODE_WIDTH), nm(CASCODE_LENGTH), ["pcas", "pcas"],
@@ -306,8 +546,8 @@ class Mirror:
         right = x + 2 * PULLUP_END + 500
 
         # n-well and its tap ring, first metal all round on AVDD
-        art.rect("nwell", box(-960, -1400, right + 960, MIRROR_TOP + 660), self.place)
-        sides = art.ring("n", box(-300, -740, right + 300, MIRROR_TOP), self.place,
+        art.rect("nwell", box(MIRROR_LEFT - 660, -1400, right + 960, MIRROR_TOP + 660), self.place)
+        sides = art.ring("n", box(MIRROR_LEFT, -740, right + 300, MIRROR_TOP), self.place,
                          metal=("bottom", "top", "left", "right"))
         self.sides = sides
         self.rails = rails(art, {side: shape for side, shape in sides.items() if side != "bottom"})
@@ -340,15 +580,16 @@ class Mirror:
         art.rect("met1", pad)
         self.pdn_n = art.via("via1", pad)
 
-        # second-metal buses over the rows
+        # via1 from each strip to the bus of its net
         self.buses = {}
         pullup.extend(0, MIRROR_BUSES["stage1"][0] - PULLUP_Y)
-        members = {"c1": [(mirror, index) for index, net in enumerate(MIRROR_REGIONS) if net == "c1"],
-                   "c2": [(mirror, index) for index, net in enumerate(MIRROR_REGIONS) if net == "c2"],
-                   "mirror": [], "stage1": []}
+        members = {net: [(mirror, index) for index, region in enumerate(MIRROR_REGIONS) if region == net]
+                   for net in ("d1", "d2")}
+        members.update({"c1": [], "c2": [], "mirror": [], "stage1": []})
         for island, (source, drain) in zip(islands, CASCODE_NETS):
             members[source] += [(island, 0), (island, 2)]
             members[drain].append((island, 1))
+        self.strips = {}
         for net, (low, high) in MIRROR_BUSES.items():
             strips = []
             for row, index in members[net]:
@@ -358,12 +599,76 @@ class Mirror:
             if net == "stage1":
                 strips.append(pullup.placed(pullup.strips[0]))
                 pullup.tap_bus(0, low - PULLUP_Y, high - PULLUP_Y)
-            left = min(strip.left for strip in strips)
-            right = max(strip.right for strip in strips)
-            if net in ("mirror", "stage1"):
-                left = min(left, nm(CHANNEL[net.upper()] - CHANNEL_HALF))
-            shape = box(left, self.place.disp.y + low, right, self.place.disp.y + high)
-            self.buses[net] = art.rect("met2", shape)
+            self.strips[net] = strips
+
+    def draw_switches(self, cell):
+        """CH3 at the left end, its buses, and the cascode sources taken on to the islands."""
+        art = self.art
+        y = self.place.disp.y + SWITCH_CENTRE
+        strips = {net: [] for net in ("d1", "d2", "c1", "c2")}
+        gates = {"CHOPQ": [], "CHOPQ_N": []}
+        for index, name in enumerate(MIRROR_SWITCH_ORDER):
+            x = self.place.disp.x + SWITCH_RIGHT - (len(MIRROR_SWITCH_ORDER) - 1 - index) * SWITCH_PITCH
+            device = Device(art, cell, x, y, anchor="centre")
+            if len(device.strips) != 2 or len(device.top) != 1 or len(device.bottom) != 1:
+                raise LayoutError(f"{cell.name} is not one finger with a gate contact above and below")
+            drain, source, gate = MIRROR_SWITCHES[name]
+            nets = (drain, source) if index < len(MIRROR_SWITCH_ORDER) // 2 else (source, drain)
+            for net, strip in zip(nets, device.strips):
+                low, high = MIRROR_BUSES[net] if net in ("d1", "d2") else CASCODE_LINES[net]
+                strip_via(art, strip, *self.frame_y(low, high))
+                strips[net].append(strip)
+
+            # CHOPQ below, CHOPQ_N above; both contacts grow to a bar, since
+            # the generator's contact alone is under the least metal area
+            pad = device.top[0]
+            upper = art.rect("met1", box(pad.left, pad.bottom, pad.right, pad.bottom + GATE_BAR))
+            pad = device.bottom[0]
+            lower = art.rect("met1", box(pad.left, pad.top - GATE_BAR, pad.right, pad.top))
+            bar, side = (lower, "bottom") if gate == "CHOPQ" else (upper, "top")
+            gates[gate].append(gate_line(bar, side))
+            bar_via(art, bar.center().x, bar)
+
+        start = min(strip.center().x for found in strips.values() for strip in found) - 300
+        self.gate_lines = {}
+        for net, shapes in gates.items():
+            self.gate_lines[net] = (shapes[0].bottom, shapes[0].top, max(shape.right for shape in shapes) + 100)
+
+        # DM1 and DM2 from the left end of CH3 to their last mirror strip
+        for net in ("d1", "d2"):
+            right = max(strip.right for strip in self.strips[net])
+            low, high = self.frame_y(*MIRROR_BUSES[net])
+            self.buses[net] = art.rect("met2", box(start, low, right, high))
+
+        # CASCODE1 down to its bus at the first island, CASCODE2 over on third
+        # metal to its bus at the second island
+        island = self.place.disp.x + ISLANDS_X
+        drops = {"c1": (island + 100, island + 700), "c2": (island + 1100, island + 1700)}
+        for net in ("c1", "c2"):
+            low, high = self.frame_y(*CASCODE_LINES[net])
+            bus_low, bus_high = self.frame_y(*MIRROR_BUSES[net])
+            left, right = drops[net]
+            if net == "c1":
+                art.rect("met2", box(start, low, right, high))
+                art.via("via2", box(left, low, right, high))
+            else:
+                turn = self.place.disp.x + MIRROR_EXTENT + 100
+                art.rect("met2", box(start, low, turn + 600, high))
+                art.via("via2", box(turn, low, turn + 600, high))
+                art.rect("met3", box(turn, low, right, high))
+            art.rect("met3", box(left, bus_low, right, high))
+            art.via("via2", box(left, bus_low, right, bus_high))
+            ends = self.strips[net]
+            self.buses[net] = art.rect("met2", box(left - 100, bus_low, max(strip.right for strip in ends),
+                                                   bus_high))
+
+        # MIRROR and STAGE1 buses, reaching the channel
+        for net in ("mirror", "stage1"):
+            strips_of = self.strips[net]
+            left = min(min(strip.left for strip in strips_of), nm(CHANNEL[net.upper()] - CHANNEL_HALF))
+            right = max(strip.right for strip in strips_of)
+            low, high = self.frame_y(*MIRROR_BUSES[net])
+            self.buses[net] = art.rect("met2", box(left, low, right, high))
 
 
 # ------------------------------------------------------------------------------
@@ -465,6 +770,78 @@ class OutputStage:
 
 
 # ------------------------------------------------------------------------------
+# Drain chopper (CH2)
+# ------------------------------------------------------------------------------
+
+# CH2 sits on the substrate in the corner under the sink, inside the output
+# stage's p-tap ring: eight two-finger switches in the order A B C D D C B A,
+# DP or DN on each middle strip. DP and DN take the two middle bands, so that
+# their bands and risers are drawn alike.
+DRAIN_SWITCHES = {
+    "dp_stage1": ("DP", "STAGE1", "CHOPQ_N"),
+    "dp_mirror": ("DP", "MIRROR", "CHOPQ"),
+    "dn_mirror": ("DN", "MIRROR", "CHOPQ_N"),
+    "dn_stage1": ("DN", "STAGE1", "CHOPQ"),
+}
+DRAIN_SWITCH_ORDER = ["dp_stage1", "dp_mirror", "dn_mirror", "dn_stage1",
+                      "dn_stage1", "dn_mirror", "dp_mirror", "dp_stage1"]
+DRAIN_X      = 1900        # first switch centre in the output stage's frame
+DRAIN_PITCH  = 2000
+DRAIN_Y      = 4500
+DRAIN_BANDS  = {"STAGE1": (2200, 3100), "DP": (3400, 4300), "DN": (4600, 5500), "MIRROR": (5800, 6700)}
+DRAIN_DROP   = (16900, 17500)     # where CHOPQ and CHOPQ_N come down from fourth metal
+
+
+class DrainChopper:
+    """CH2 under the sink, with its bands out to the channel."""
+
+    def __init__(self, art, cells, output):
+        self.art = art
+        place = output.place
+        y = place.disp.y + DRAIN_Y
+        strips = {net: [] for net in DRAIN_BANDS}
+        gates = {"CHOPQ": [], "CHOPQ_N": []}
+        for index, name in enumerate(DRAIN_SWITCH_ORDER):
+            x = place.disp.x + DRAIN_X + index * DRAIN_PITCH
+            device = Device(art, cells["switch_drain_n"], x, y, anchor="centre")
+            if len(device.strips) != 3:
+                raise LayoutError("the drain switch has no three strips")
+            drain, load, gate = DRAIN_SWITCHES[name]
+            for net, strip in zip((load, drain, load), device.strips):
+                low, high = DRAIN_BANDS[net]
+                strip_via(art, strip, place.disp.y + low, place.disp.y + high)
+                strips[net].append(strip)
+
+            # CHOPQ_N above, CHOPQ below
+            bars = join_gates(art, device)
+            side = "top" if gate == "CHOPQ_N" else "bottom"
+            bar_via(art, bars["x"], bars[side])
+            gates[gate].append((gate_line(bars[side], side), bars["x"]))
+
+        self.right = max(strip.right for strip in strips["DP"] + strips["DN"] + strips["STAGE1"]) + 200
+        self.bands = {}
+        for net, (low, high) in DRAIN_BANDS.items():
+            self.bands[net] = box(0, place.disp.y + low, self.right, place.disp.y + high)
+
+        # gate lines over the row to the drops
+        self.drops = {}
+        for net, found in gates.items():
+            line = found[0][0]
+            left = min(x for _, x in found) - 200
+            drop = place.disp.x + DRAIN_DROP[1]
+            art.rect("met2", box(left, line.bottom, drop, line.top))
+            middle = line.center().y
+            self.drops[net] = art.stack(("via2", "via3"), box(place.disp.x + DRAIN_DROP[0], middle - 300,
+                                                               drop, middle + 300))
+
+    def draw_bands(self, starts):
+        """Each band from its riser in the channel to the last switch."""
+        for net, start in starts.items():
+            band = self.bands[net]
+            self.bands[net] = self.art.rect("met2", box(start, band.bottom, band.right, band.top))
+
+
+# ------------------------------------------------------------------------------
 # Compensation
 # ------------------------------------------------------------------------------
 
@@ -525,7 +902,7 @@ def channel(name, low, high):
     return box(centre - half, low, centre + half, high)
 
 
-def wire(art, inputs, mirror, output, compensation):
+def wire(art, inputs, chopper, mirror, output, drain, compensation):
     wires = {}
 
     # NBIAS from the tail strings to the sink
@@ -536,11 +913,24 @@ def wire(art, inputs, mirror, output, compensation):
     for shape in (line, inputs.lines["NBIAS", 1], inputs.lines["NBIAS", -1]):
         art.via("via2", wires["NBIAS"] & shape)
 
-    # MIRROR and STAGE1 from the input array up to the cascodes
+    # CH2 bands, DP and DN from the same start so that they match
+    start = min(channel(net, 0, 0).left for net in ("DP", "DN")) - 200
+    drain.draw_bands({"DP": start, "DN": start, "MIRROR": channel("MIRROR", 0, 0).left - 200,
+                      "STAGE1": channel("STAGE1", 0, 0).left - 200})
+
+    # DP and DN risers of one length, from both lines down to their bands
+    low = min(drain.bands[net].bottom for net in ("DP", "DN"))
+    high = max(inputs.lines[net, 1].top for net in ("DP", "DN"))
+    for net in ("DP", "DN"):
+        wires[net] = art.rect("met3", channel(net, low, high))
+        for shape in (inputs.lines[net, 1], inputs.lines[net, -1], drain.bands[net]):
+            art.via("via2", wires[net] & shape)
+
+    # MIRROR and STAGE1 from CH2 up to the cascodes
     for net, bus in (("MIRROR", "mirror"), ("STAGE1", "stage1")):
         target = mirror.buses[bus]
-        wires[net] = art.rect("met3", channel(net, inputs.lines[net, -1].bottom, target.top))
-        for shape in (inputs.lines[net, 1], inputs.lines[net, -1], target):
+        wires[net] = art.rect("met3", channel(net, drain.bands[net].bottom, target.top))
+        for shape in (drain.bands[net], target):
             art.via("via2", wires[net] & shape)
 
     # STAGE1 on to the resistor and the driver gates
@@ -555,10 +945,15 @@ def wire(art, inputs, mirror, output, compensation):
     riser = art.rect("met3", box(nm(OUT_RISER[0]), out.bottom, nm(OUT_RISER[1]), compensation.bottom.bottom + 1000))
     art.via("via2", riser & out)
 
-    # AVDD: the deep n-well ring and the output stage fed from the mirror's ring
+    # AVDD: the deep n-wells and the output stage fed from the mirror's ring
     strip = mirror.sides["bottom"]
     tie = art.rect("met3", box(-1000, inputs.avdd_pad.bottom, 1000, strip.top))
     art.stack(("via1", "via2"), box(-1000, strip.bottom, 1000, strip.top))
+    ring = chopper.avdd
+    x = CHOP_AVDD_X
+    art.rect("met3", box(x - PORT_HALF, ring.bottom, x + PORT_HALF, strip.top))
+    for shape in (ring, strip):
+        art.stack(("via1", "via2"), box(x - PORT_HALF, shape.bottom, x + PORT_HALF, shape.top))
     x1, x2, y1, y2, x3, x4 = (nm(value) for value in AVDD_LINK)
     rail = output.avdd
     art.via("via1", box(x1, rail.bottom + 100, x2, rail.top - 100))
@@ -571,6 +966,21 @@ def wire(art, inputs, mirror, output, compensation):
     art.rect("met1", box(inputs.rails["right"].left, inputs.rails["bottom"].bottom,
                          output.rails["left"].right, inputs.rails["bottom"].top))
 
+    # CHOPQ and CHOPQ_N from the port column to CH3 on second metal and to
+    # CH2 on fourth metal, over the input array
+    reach = dict(chopper.reach)
+    for net in ("CHOPQ", "CHOPQ_N"):
+        x = PORT_X[net]
+        bottom, top, right = mirror.gate_lines[net]
+        art.rect("met2", box(x - PORT_HALF, bottom, right, top))
+        art.via("via2", box(x - PORT_HALF, bottom, x + PORT_HALF, top))
+        drop = drain.drops[net]
+        art.rect("met4", box(x - PORT_HALF, drop.bottom, drop.right, drop.top))
+        art.via("via3", box(x - PORT_HALF, drop.bottom, x + PORT_HALF, drop.top))
+        reach[net] = (min(reach[net][0], drop.bottom), max(reach[net][1], top))
+    for net, x in PORT_X.items():
+        wires[net] = art.rect("met3", box(x - PORT_HALF, reach[net][0], x + PORT_HALF, reach[net][1]))
+
     # PDN and PDN_N out to the right edge
     edge = compensation.bottom.right
     wires["PDN"] = art.rect("met2", box(output.pdn.left, output.pdn.bottom, edge, output.pdn.top))
@@ -578,7 +988,7 @@ def wire(art, inputs, mirror, output, compensation):
     return wires
 
 
-def label(art, inputs, mirror, output, compensation, wires):
+def label(art, inputs, chopper, mirror, output, compensation, wires):
     """Ports, and the internal nets that tell matched devices apart."""
     edge = wires["PDN"].right
     names = [
@@ -593,13 +1003,20 @@ def label(art, inputs, mirror, output, compensation, wires):
         ("met1", "TAIL2",    inputs.combs["TR"]),
         ("met3", "MIRROR",   wires["MIRROR"]),
         ("met3", "STAGE1",   wires["STAGE1"]),
+        ("met3", "DP",       wires["DP"]),
+        ("met3", "DN",       wires["DN"]),
+        ("met2", "DM1",      mirror.buses["d1"]),
+        ("met2", "DM2",      mirror.buses["d2"]),
         ("met2", "CASCODE1", mirror.buses["c1"]),
         ("met2", "CASCODE2", mirror.buses["c2"]),
         ("met2", "HEAD",     output.buses["head"]),
         ("met4", "ZERO",     compensation.zero),
     ]
-    for name, shape in inputs.tracks.items():
-        names.append(("met2", name, box(shape.left, shape.bottom, shape.left + 1000, shape.top)))
+    for name, shape in chopper.tracks.items():
+        names.append(("met2", name, box(shape.right - 2000, shape.bottom, shape.right - 1000, shape.top)))
+    for name in PORT_X:
+        shape = wires[name]
+        names.append(("met3", name, box(shape.left, shape.top - 1000, shape.right, shape.top)))
     for metal, text, shape in names:
         art.label(metal, text, shape)
 
@@ -614,12 +1031,15 @@ def build(devices):
     top = layout.create_cell("wb_mdoa")
     art = Art(layout, top)
     capacitor, resistor, plate = kit_cells(art, devices)
+    cells = switch_cells(art, devices)
     inputs = InputArray(art)
-    mirror = Mirror(art)
+    chopper = InputChopper(art, cells, inputs)
+    mirror = Mirror(art, cells)
     output = OutputStage(art)
+    drain = DrainChopper(art, cells, output)
     compensation = Compensation(art, capacitor, resistor, plate)
-    wires = wire(art, inputs, mirror, output, compensation)
-    label(art, inputs, mirror, output, compensation, wires)
+    wires = wire(art, inputs, chopper, mirror, output, drain, compensation)
+    label(art, inputs, chopper, mirror, output, compensation, wires)
     finish(art)
     return layout
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# wb_mdoa_devices.tcl: kit-drawn compensation devices of wb_mdoa
+# wb_mdoa_devices.tcl: kit-drawn devices of wb_mdoa
 # ==============================================================================
 
 if {![info exists ::env(LAYOUT_DEVICES)]} {
@@ -16,6 +16,20 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 capacitor w 27 l 27 nx 1 ny 1
 # zero resistor, no guard ring of its own
 box 60um 0 60um 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 resistor l 28 guard 0
+
+# Chopper switches, drawn without guard rings because the layout script draws
+# their wells and ties. Each cell is renamed so that the script finds it. At
+# l = 0.15 the generator contacts the gates above and below in turn.
+proc device {name x generator args} {
+    box ${x}um 0 ${x}um 0
+    magic::gencell sky130::$generator $name {*}$args guard 0
+    cellname rename [instance list celldef $name] $name
+}
+
+device switch_input_n  100 sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 4
+device switch_input_p  110 sky130_fd_pr__pfet_01v8 w 10 l 0.15 nf 6
+device switch_drain_n  120 sky130_fd_pr__nfet_01v8 w 5  l 0.15 nf 2
+device switch_mirror_p 130 sky130_fd_pr__pfet_01v8 w 10 l 0.15 nf 1
 
 select top cell
 gds write $::env(LAYOUT_DEVICES)

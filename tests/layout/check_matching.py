@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# check_matching.py: centroid and source-leg check of wb_mdoa
+# check_matching.py: centroid and matched-path check of wb_mdoa
 # ==============================================================================
 
 import argparse
@@ -68,37 +68,95 @@ LEG_LIMIT_PCT = 1.0
 # Each device is walked from its first net to its second through fingers with
 # its gate, so stacks and strings are followed through their internal nets.
 DEVICES = [
-    # name       gate      from        to
-    ("xp1",      "P1",     "STAGE1",   "TAIL1"),
-    ("xn1",      "N1",     "MIRROR",   "TAIL1"),
-    ("xp2",      "P2",     "STAGE1",   "TAIL2"),
-    ("xn2",      "N2",     "MIRROR",   "TAIL2"),
-    ("tail1",    "NBIAS",  "TAIL1",    "VSS"),
-    ("tail2",    "NBIAS",  "TAIL2",    "VSS"),
-    ("xsink",    "NBIAS",  "OUT",      "VSS"),
-    ("xcas1",    "PCAS",   "MIRROR",   "CASCODE1"),
-    ("xcas2",    "PCAS",   "STAGE1",   "CASCODE2"),
-    ("xmirror1", "MIRROR", "CASCODE1", "AVDD"),
-    ("xmirror2", "MIRROR", "CASCODE2", "AVDD"),
+    # name            gate       from        to
+    ("xp1",           "GP1",     "DP",       "TAIL1"),
+    ("xn1",           "GN1",     "DN",       "TAIL1"),
+    ("xp2",           "GP2",     "DP",       "TAIL2"),
+    ("xn2",           "GN2",     "DN",       "TAIL2"),
+    ("tail1",         "NBIAS",   "TAIL1",    "VSS"),
+    ("tail2",         "NBIAS",   "TAIL2",    "VSS"),
+    ("xsink",         "NBIAS",   "OUT",      "VSS"),
+    ("xcas1",         "PCAS",    "MIRROR",   "CASCODE1"),
+    ("xcas2",         "PCAS",    "STAGE1",   "CASCODE2"),
+    ("xmirror1",      "MIRROR",  "DM1",      "AVDD"),
+    ("xmirror2",      "MIRROR",  "DM2",      "AVDD"),
+    ("xch1_gp1_p1n",  "CHOPQ_N", "P1",       "GP1"),
+    ("xch1_gp1_n1n",  "CHOPQ",   "N1",       "GP1"),
+    ("xch1_gp1_p1p",  "CHOPQ",   "P1",       "GP1"),
+    ("xch1_gp1_n1p",  "CHOPQ_N", "N1",       "GP1"),
+    ("xch1_gn1_n1n",  "CHOPQ_N", "N1",       "GN1"),
+    ("xch1_gn1_p1n",  "CHOPQ",   "P1",       "GN1"),
+    ("xch1_gn1_n1p",  "CHOPQ",   "N1",       "GN1"),
+    ("xch1_gn1_p1p",  "CHOPQ_N", "P1",       "GN1"),
+    ("xch1_gp2_p2n",  "CHOPQ_N", "P2",       "GP2"),
+    ("xch1_gp2_n2n",  "CHOPQ",   "N2",       "GP2"),
+    ("xch1_gp2_p2p",  "CHOPQ",   "P2",       "GP2"),
+    ("xch1_gp2_n2p",  "CHOPQ_N", "N2",       "GP2"),
+    ("xch1_gn2_n2n",  "CHOPQ_N", "N2",       "GN2"),
+    ("xch1_gn2_p2n",  "CHOPQ",   "P2",       "GN2"),
+    ("xch1_gn2_n2p",  "CHOPQ",   "N2",       "GN2"),
+    ("xch1_gn2_p2p",  "CHOPQ_N", "P2",       "GN2"),
+    ("xch2_dp_stage1", "CHOPQ_N", "DP",      "STAGE1"),
+    ("xch2_dp_mirror", "CHOPQ",   "DP",      "MIRROR"),
+    ("xch2_dn_mirror", "CHOPQ_N", "DN",      "MIRROR"),
+    ("xch2_dn_stage1", "CHOPQ",   "DN",      "STAGE1"),
+    ("xch3_dm1_cas1", "CHOPQ",   "DM1",      "CASCODE1"),
+    ("xch3_dm1_cas2", "CHOPQ_N", "DM1",      "CASCODE2"),
+    ("xch3_dm2_cas2", "CHOPQ",   "DM2",      "CASCODE2"),
+    ("xch3_dm2_cas1", "CHOPQ_N", "DM2",      "CASCODE1"),
 ]
 
-# A cascode and its mirror device may share one diffusion, where the node
-# between them has no contact and so no label.
+# A cascode may share one diffusion with the CH3 switches that feed it, where
+# the node between them has no contact and so no label. The cascodes come
+# before the switches above, so that the switches find that node.
 DIFFUSION_NETS = {"CASCODE1", "CASCODE2"}
 
 GROUPS = [
-    # first             second
-    (("xp1",),          ("xn1",)),
-    (("xp2",),          ("xn2",)),
-    (("xp1", "xn1"),    ("xp2", "xn2")),
-    (("tail1",),        ("tail2",)),
-    (("xmirror1",),     ("xmirror2",)),
-    (("xcas1",),        ("xcas2",)),
+    # first                                  second
+    (("xp1",),                               ("xn1",)),
+    (("xp2",),                               ("xn2",)),
+    (("xp1", "xn1"),                         ("xp2", "xn2")),
+    (("tail1",),                             ("tail2",)),
+    (("xmirror1",),                          ("xmirror2",)),
+    (("xcas1",),                             ("xcas2",)),
+    (("xch1_gp1_p1n", "xch1_gn1_n1n"),       ("xch1_gp2_p2n", "xch1_gn2_n2n")),
+    (("xch1_gp1_n1n", "xch1_gn1_p1n"),       ("xch1_gp2_n2n", "xch1_gn2_p2n")),
+    (("xch1_gp1_p1p", "xch1_gn1_n1p"),       ("xch1_gp2_p2p", "xch1_gn2_n2p")),
+    (("xch1_gp1_n1p", "xch1_gn1_p1p"),       ("xch1_gp2_n2p", "xch1_gn2_p2p")),
+    (("xch2_dp_stage1",),                    ("xch2_dn_mirror",)),
+    (("xch2_dp_mirror",),                    ("xch2_dn_stage1",)),
+    (("xch2_dp_stage1", "xch2_dn_mirror"),   ("xch2_dp_mirror", "xch2_dn_stage1")),
+    (("xch3_dm1_cas1",),                     ("xch3_dm2_cas2",)),
+    (("xch3_dm1_cas2",),                     ("xch3_dm2_cas1",)),
+    (("xch3_dm1_cas1", "xch3_dm2_cas2"),     ("xch3_dm1_cas2", "xch3_dm2_cas1")),
 ]
 
-GROUP_NAMES = {("xp1", "xn1"): "pair1", ("xp2", "xn2"): "pair2"}
+GROUP_NAMES = {
+    ("xp1", "xn1"):                          "pair1",
+    ("xp2", "xn2"):                          "pair2",
+    ("xch1_gp1_p1n", "xch1_gn1_n1n"):        "ch1_n_own1",
+    ("xch1_gp2_p2n", "xch1_gn2_n2n"):        "ch1_n_own2",
+    ("xch1_gp1_n1n", "xch1_gn1_p1n"):        "ch1_n_other1",
+    ("xch1_gp2_n2n", "xch1_gn2_p2n"):        "ch1_n_other2",
+    ("xch1_gp1_p1p", "xch1_gn1_n1p"):        "ch1_p_own1",
+    ("xch1_gp2_p2p", "xch1_gn2_n2p"):        "ch1_p_own2",
+    ("xch1_gp1_n1p", "xch1_gn1_p1p"):        "ch1_p_other1",
+    ("xch1_gp2_n2p", "xch1_gn2_p2p"):        "ch1_p_other2",
+    ("xch2_dp_stage1", "xch2_dn_mirror"):    "ch2_chopq_n",
+    ("xch2_dp_mirror", "xch2_dn_stage1"):    "ch2_chopq",
+    ("xch3_dm1_cas1", "xch3_dm2_cas2"):      "ch3_chopq",
+    ("xch3_dm1_cas2", "xch3_dm2_cas1"):      "ch3_chopq_n",
+}
 
-LEGS = ("TAIL1", "TAIL2")
+# Paths drawn alike: two nets, and the devices at their ends whose own
+# diffusion is left out of the comparison
+LEGS = [
+    (("TAIL1", "TAIL2"), ("tail1", "tail2")),
+    (("DP", "DN"),       ("xp1", "xn1", "xp2", "xn2", "xch2_dp_stage1", "xch2_dp_mirror", "xch2_dn_mirror",
+                          "xch2_dn_stage1")),
+    (("DM1", "DM2"),     ("xmirror1", "xmirror2", "xch3_dm1_cas1", "xch3_dm1_cas2", "xch3_dm2_cas2",
+                          "xch3_dm2_cas1")),
+]
 
 
 class LayoutError(Exception):
@@ -311,6 +369,10 @@ def walk(device, fingers, names, nets_of, diffusion):
     if end is None and end_name not in DIFFUSION_NETS:
         need_net(nets_of, end_name, purpose)
 
+    # A finger from a labelled net to another labelled net that some other
+    # device joins with the same gate belongs to that device.
+    foreign = {(other[1], frozenset(other[2:])) for other in DEVICES if other[0] != name}
+
     # An unlabelled diffusion net ends the walk after one finger, and the nets
     # found there start the next device of the stack.
     candidates = [finger for finger in fingers if finger["gate"] == gate and len(finger["sides"]) == 2]
@@ -324,12 +386,14 @@ def walk(device, fingers, names, nets_of, diffusion):
         for finger in candidates:
             if net not in finger["sides"] or finger["device"] == name:
                 continue
+            other = next(iter(finger["sides"] - {net}))
+            if net in names and other in names and (gate_name, frozenset((names[net], names[other]))) in foreign:
+                continue
             if finger["device"] is not None:
                 raise LayoutError("finger at (%.3f, %.3f) um belongs to both %s and %s"
                                   % (finger["x"], finger["y"], finger["device"], name))
             finger["device"] = name
             members.append(finger)
-            other = next(iter(finger["sides"] - {net}))
             neighbours.setdefault(net, set()).add(other)
             neighbours.setdefault(other, set()).add(net)
             if other in reached or (end is not None and other in end):
@@ -432,51 +496,56 @@ def check_groups(devices, report):
     return results
 
 
-def tail_diffusion(db, layers, devices):
+def own_diffusion(db, layers, devices, names):
     gates = db.Region()
-    for name in ("tail1", "tail2"):
+    for name in names:
         for finger in devices[name]:
             gates.insert(finger["polygon"])
     return layers["diff"].interacting(gates).merged()
 
 
 def check_legs(db, l2n, layers, devices, nets_of, dbu, report):
-    # The legs end where they reach the tails' own diffusion, so the drain
-    # contacts and strips of the tails, which may be drawn apart, are left out.
-    tails = tail_diffusion(db, layers, devices)
-    report("legs     wiring of %s and %s on %s, off the tail diffusion (%d islands, %.3f um2), "
-           "diffusion and wells not compared"
-           % (LEGS[0], LEGS[1], "/".join(layer.split("_")[0] for layer in WIRING),
-              tails.count(), tails.area() * dbu * dbu))
-
-    nets = [need_net(nets_of, name, "the leg check")[1] for name in LEGS]
+    # The paths end where they reach their devices' own diffusion, so the
+    # contacts and strips of those devices, which may be drawn apart, are
+    # left out.
     results = []
-    for layer in WIRING:
-        shapes = [l2n.shapes_of_net(net, layers[layer], True) for net in nets]
-        if layer in CUTS:
-            counts = [region.not_inside(tails).count() for region in shapes]
-            if counts == [0, 0]:
-                continue
-            difference = relative_pct(*counts)
-            passed = difference <= LEG_LIMIT_PCT
-            report("legs     %s/%s %-8s count %5d/%-5d  difference %6.2f %%  limit %.2f %%  %s"
-                   % (LEGS[0], LEGS[1], layer.split("_")[0], counts[0], counts[1], difference,
-                      LEG_LIMIT_PCT, verdict(passed)))
-        else:
-            clipped = [(region - tails).merged() for region in shapes]
-            areas = [region.area() * dbu * dbu for region in clipped]
-            perimeters = [region.perimeter() * dbu for region in clipped]
-            if areas == [0.0, 0.0]:
-                continue
-            difference = max(relative_pct(*areas), relative_pct(*perimeters))
-            passed = difference <= LEG_LIMIT_PCT
-            report("legs     %s/%s %-8s area %9.3f/%-9.3f um2  perimeter %9.3f/%-9.3f um  "
-                   "difference %6.2f %%  limit %.2f %%  %s"
-                   % (LEGS[0], LEGS[1], layer.split("_")[0], areas[0], areas[1], perimeters[0],
-                      perimeters[1], difference, LEG_LIMIT_PCT, verdict(passed)))
-        results.append(passed)
-    if not results:
-        raise LayoutError("no wiring of %s or %s off the tail diffusion" % LEGS)
+    for pair, ends in LEGS:
+        first, second = pair
+        skipped = own_diffusion(db, layers, devices, ends)
+        report("legs     wiring of %s and %s on %s, off the diffusion of %s (%d islands, %.3f um2), "
+               "diffusion and wells not compared"
+               % (first, second, "/".join(layer.split("_")[0] for layer in WIRING), ", ".join(ends),
+                  skipped.count(), skipped.area() * dbu * dbu))
+
+        nets = [need_net(nets_of, name, "the path check")[1] for name in pair]
+        found = []
+        for layer in WIRING:
+            shapes = [l2n.shapes_of_net(net, layers[layer], True) for net in nets]
+            if layer in CUTS:
+                counts = [region.not_inside(skipped).count() for region in shapes]
+                if counts == [0, 0]:
+                    continue
+                difference = relative_pct(*counts)
+                passed = difference <= LEG_LIMIT_PCT
+                report("legs     %s/%s %-8s count %5d/%-5d  difference %6.2f %%  limit %.2f %%  %s"
+                       % (first, second, layer.split("_")[0], counts[0], counts[1], difference,
+                          LEG_LIMIT_PCT, verdict(passed)))
+            else:
+                clipped = [(region - skipped).merged() for region in shapes]
+                areas = [region.area() * dbu * dbu for region in clipped]
+                perimeters = [region.perimeter() * dbu for region in clipped]
+                if areas == [0.0, 0.0]:
+                    continue
+                difference = max(relative_pct(*areas), relative_pct(*perimeters))
+                passed = difference <= LEG_LIMIT_PCT
+                report("legs     %s/%s %-8s area %9.3f/%-9.3f um2  perimeter %9.3f/%-9.3f um  "
+                       "difference %6.2f %%  limit %.2f %%  %s"
+                       % (first, second, layer.split("_")[0], areas[0], areas[1], perimeters[0],
+                          perimeters[1], difference, LEG_LIMIT_PCT, verdict(passed)))
+            found.append(passed)
+        if not found:
+            raise LayoutError("no wiring of %s or %s off their devices' diffusion" % pair)
+        results += found
     return results
 
 

@@ -55,6 +55,7 @@ WELL_STARTS  = {"TAIL1": -40.0, "TAIL2": -26.0}
 WELL_SIZE    = 10.0
 LOOSE_LABEL  = (-STRAP_MARGIN - 3.0, 0.0)
 SHIFT        = 2.0    # vertical move of one input finger
+LONGER       = 20.0   # reach of one drain strap beyond its twin
 
 PAIR_LENGTH = 2.0
 TAIL_LENGTH = 1.0
@@ -63,15 +64,19 @@ TAIL_STACK  = 4
 
 PAIR_PITCH = 2 * SOURCE + PAIR_LENGTH + GAP
 TAIL_PITCH = (TAIL_STACK + 1) * SOURCE + TAIL_STACK * TAIL_LENGTH + GAP
+SWITCH_PITCH = 2 * SOURCE + LOAD_LENGTH + GAP
 
 # Net tracks above (up) and below (down) the row. TAIL1 and TAIL2 take track 0
-# on opposite sides, so that their stubs and straps are mirror images.
+# on opposite sides, so that their stubs and straps are mirror images, and so
+# do DP and DN, and DM1 and DM2.
 TRACKS = {
-    "TAIL1": ("up", 0),   "STAGE1": ("up", 1),   "P1": ("up", 2),    "N1": ("up", 3),
-    "NBIAS": ("up", 4),   "CASCODE1": ("up", 5), "AVDD": ("up", 6),  "PCAS": ("up", 7),
-    "OUT": ("up", 8),
-    "TAIL2": ("down", 0), "MIRROR": ("down", 1), "P2": ("down", 2),  "N2": ("down", 3),
-    "VSS": ("down", 4),   "CASCODE2": ("down", 5),
+    "TAIL1": ("up", 0),   "STAGE1": ("up", 1),   "GP1": ("up", 2),    "GN1": ("up", 3),
+    "NBIAS": ("up", 4),   "CASCODE1": ("up", 5), "AVDD": ("up", 6),   "PCAS": ("up", 7),
+    "OUT": ("up", 8),     "P1": ("up", 9),       "N1": ("up", 10),    "CHOPQ": ("up", 11),
+    "DP": ("up", 12),     "DM1": ("up", 13),
+    "TAIL2": ("down", 0), "MIRROR": ("down", 1), "GP2": ("down", 2),  "GN2": ("down", 3),
+    "VSS": ("down", 4),   "CASCODE2": ("down", 5), "P2": ("down", 9), "N2": ("down", 10),
+    "CHOPQ_N": ("down", 11), "DN": ("down", 12), "DM2": ("down", 13),
 }
 
 # ------------------------------------------------------------------------------
@@ -79,24 +84,50 @@ TRACKS = {
 # ------------------------------------------------------------------------------
 
 FINGERS = {
-    # name        gate      diffusion
-    "xp1":       ("P1",     ["TAIL1", "STAGE1"]),
-    "xp1_wide":  ("P1",     ["TAIL1", "STAGE1"]),
-    "xn1":       ("N1",     ["TAIL1", "MIRROR"]),
-    "xp2":       ("P2",     ["TAIL2", "STAGE1"]),
-    "xn2":       ("N2",     ["TAIL2", "MIRROR"]),
-    "dummy1":    ("TAIL1",  ["TAIL1", "TAIL1"]),
-    "dummy2":    ("TAIL2",  ["TAIL2", "TAIL2"]),
-    "xmirror1":  ("MIRROR", ["AVDD", "CASCODE1"]),
-    "xmirror2":  ("MIRROR", ["AVDD", "CASCODE2"]),
-    "xcas1":     ("PCAS",   ["CASCODE1", "MIRROR"]),
-    "xcas2":     ("PCAS",   ["CASCODE2", "STAGE1"]),
-    "xsink":     ("NBIAS",  ["OUT", "VSS"]),
-    "load1":     (["MIRROR", "PCAS"], ["AVDD", None, "MIRROR"]),
-    "load2":     (["MIRROR", "PCAS"], ["AVDD", None, "STAGE1"]),
-    "stray":     ("P1",     ["TAIL1", "OUT"]),
-    "wrong":     ("P1",     ["STAGE1", "OUT"]),
-    "dead":      (["P1", "P1"], ["STAGE1", None, "STAGE1"]),
+    # name              gate       diffusion
+    "xp1":             ("GP1",     ["TAIL1", "DP"]),
+    "xp1_wide":        ("GP1",     ["TAIL1", "DP"]),
+    "xn1":             ("GN1",     ["TAIL1", "DN"]),
+    "xp2":             ("GP2",     ["TAIL2", "DP"]),
+    "xn2":             ("GN2",     ["TAIL2", "DN"]),
+    "dummy1":          ("TAIL1",   ["TAIL1", "TAIL1"]),
+    "dummy2":          ("TAIL2",   ["TAIL2", "TAIL2"]),
+    "xmirror1":        ("MIRROR",  ["AVDD", "DM1"]),
+    "xmirror2":        ("MIRROR",  ["AVDD", "DM2"]),
+    "xcas1":           ("PCAS",    ["CASCODE1", "MIRROR"]),
+    "xcas2":           ("PCAS",    ["CASCODE2", "STAGE1"]),
+    "xsink":           ("NBIAS",   ["OUT", "VSS"]),
+    "xch1_gp1_p1n":    ("CHOPQ_N", ["P1", "GP1"]),
+    "xch1_gp1_n1n":    ("CHOPQ",   ["N1", "GP1"]),
+    "xch1_gp1_p1p":    ("CHOPQ",   ["P1", "GP1"]),
+    "xch1_gp1_n1p":    ("CHOPQ_N", ["N1", "GP1"]),
+    "xch1_gn1_n1n":    ("CHOPQ_N", ["N1", "GN1"]),
+    "xch1_gn1_p1n":    ("CHOPQ",   ["P1", "GN1"]),
+    "xch1_gn1_n1p":    ("CHOPQ",   ["N1", "GN1"]),
+    "xch1_gn1_p1p":    ("CHOPQ_N", ["P1", "GN1"]),
+    "xch1_gp2_p2n":    ("CHOPQ_N", ["P2", "GP2"]),
+    "xch1_gp2_n2n":    ("CHOPQ",   ["N2", "GP2"]),
+    "xch1_gp2_p2p":    ("CHOPQ",   ["P2", "GP2"]),
+    "xch1_gp2_n2p":    ("CHOPQ_N", ["N2", "GP2"]),
+    "xch1_gn2_n2n":    ("CHOPQ_N", ["N2", "GN2"]),
+    "xch1_gn2_p2n":    ("CHOPQ",   ["P2", "GN2"]),
+    "xch1_gn2_n2p":    ("CHOPQ",   ["N2", "GN2"]),
+    "xch1_gn2_p2p":    ("CHOPQ_N", ["P2", "GN2"]),
+    "xch2_dp_stage1":  ("CHOPQ_N", ["DP", "STAGE1"]),
+    "xch2_dp_mirror":  ("CHOPQ",   ["DP", "MIRROR"]),
+    "xch2_dn_mirror":  ("CHOPQ_N", ["DN", "MIRROR"]),
+    "xch2_dn_stage1":  ("CHOPQ",   ["DN", "STAGE1"]),
+    "xch3_dm1_cas1":   ("CHOPQ",   ["DM1", "CASCODE1"]),
+    "xch3_dm1_cas2":   ("CHOPQ_N", ["DM1", "CASCODE2"]),
+    "xch3_dm2_cas2":   ("CHOPQ",   ["DM2", "CASCODE2"]),
+    "xch3_dm2_cas1":   ("CHOPQ_N", ["DM2", "CASCODE1"]),
+    "stack_dm1_cas1":  (["CHOPQ", "PCAS"],   ["DM1", None, "MIRROR"]),
+    "stack_dm2_cas1":  (["CHOPQ_N", "PCAS"], ["DM2", None, "MIRROR"]),
+    "stack_dm2_cas2":  (["CHOPQ", "PCAS"],   ["DM2", None, "STAGE1"]),
+    "stack_dm1_cas2":  (["CHOPQ_N", "PCAS"], ["DM1", None, "STAGE1"]),
+    "stray":           ("GP1",     ["TAIL1", "OUT"]),
+    "wrong":           ("GP1",     ["DP", "OUT"]),
+    "dead":            (["GP1", "GP1"], ["DP", None, "DP"]),
 }
 
 PAIR_DEVICES = {"xp1", "xp1_wide", "xn1", "xp2", "xn2", "dummy1", "dummy2"}
@@ -107,13 +138,28 @@ PAIRS = ["xp1", "xn1", "xp2", "xn2", "xn2", "xp2", "xn1", "xp1",
 TAILS    = ["tail1", "tail2", "tail2", "tail1"]
 MIRRORS  = ["xmirror1", "xmirror2", "xmirror2", "xmirror1"]
 CASCODES = ["xcas1", "xcas2", "xcas2", "xcas1"]
-LOADS    = ["load1", "load2", "load2", "load1"]
+
+# CH1 in four groups of four, pair 1 outside pair 2 in each; CH2 and CH3 in
+# the order A B C D D C B A
+INPUT_SWITCHES = ["xch1_gp1_p1n", "xch1_gp2_p2n", "xch1_gn2_n2n", "xch1_gn1_n1n",
+                  "xch1_gp1_n1n", "xch1_gp2_n2n", "xch1_gn2_p2n", "xch1_gn1_p1n",
+                  "xch1_gp1_p1p", "xch1_gp2_p2p", "xch1_gn2_n2p", "xch1_gn1_n1p",
+                  "xch1_gp1_n1p", "xch1_gp2_n2p", "xch1_gn2_p2p", "xch1_gn1_p1p"]
+DRAIN_SWITCHES = ["xch2_dp_stage1", "xch2_dp_mirror", "xch2_dn_mirror", "xch2_dn_stage1",
+                  "xch2_dn_stage1", "xch2_dn_mirror", "xch2_dp_mirror", "xch2_dp_stage1"]
+MIRROR_SWITCHES = ["xch3_dm1_cas1", "xch3_dm1_cas2", "xch3_dm2_cas2", "xch3_dm2_cas1",
+                   "xch3_dm2_cas1", "xch3_dm2_cas2", "xch3_dm1_cas2", "xch3_dm1_cas1"]
+
+# each CH3 switch sharing its diffusion with the cascode that it feeds
+STACKS = ["stack_dm1_cas1", "stack_dm2_cas2", "stack_dm2_cas1", "stack_dm1_cas2",
+          "stack_dm1_cas2", "stack_dm2_cas1", "stack_dm2_cas2", "stack_dm1_cas1"]
 
 CASES = ["good", "good_hier", "stacked_load", "tail_contacts",
          "swap_pair", "swap_pair_reverse", "swap_tail", "swap_tail_reverse", "shift_y",
          "weighted", "missing_finger", "missing_finger_reverse",
-         "legs_tail1", "legs_tail2", "vias_tail1", "vias_tail2",
-         "missing_label", "loose_label", "short", "open", "well_short",
+         "swap_input_switches", "swap_drain_switches", "swap_mirror_switches",
+         "legs_tail1", "legs_tail2", "vias_tail1", "vias_tail2", "long_dn", "narrow_dm1",
+         "missing_label", "missing_chop_label", "loose_label", "short", "open", "well_short",
          "no_cascode", "stray_finger", "wrong_net", "dead_end"]
 
 
@@ -252,11 +298,18 @@ def regions_of(case):
         tails = swapped(TAILS, 0, 1)
     if case == "swap_tail_reverse":
         tails = swapped(TAILS, 2, 3)
-    loads = [MIRRORS, [] if case == "no_cascode" else CASCODES]
+    inputs, drains, mirrors = INPUT_SWITCHES, DRAIN_SWITCHES, MIRROR_SWITCHES
+    if case == "swap_input_switches":
+        inputs = swapped(INPUT_SWITCHES, 0, 1)
+    if case == "swap_drain_switches":
+        drains = swapped(DRAIN_SWITCHES, 0, 1)
+    if case == "swap_mirror_switches":
+        mirrors = swapped(MIRROR_SWITCHES, 6, 7)
+    loads = [MIRRORS, [] if case == "no_cascode" else CASCODES, mirrors]
     if case == "stacked_load":
-        loads = [LOADS]
+        loads = [MIRRORS, STACKS]
 
-    regions = [["dummy1"] + pairs + ["dummy2"], tails] + loads + [["xsink"]]
+    regions = [["dummy1"] + pairs + ["dummy2"], tails] + loads + [["xsink"], inputs, drains]
     if case == "stray_finger":
         regions.append(["stray"])
     if case == "wrong_net":
@@ -285,6 +338,8 @@ def build(case):
         straps["TAIL1"] = NARROW
     if case == "legs_tail2":
         straps["TAIL2"] = NARROW
+    if case == "narrow_dm1":
+        straps["DM1"] = NARROW
     omitted = {"CASCODE1", "CASCODE2"} if case == "stacked_load" else set()
 
     # device rows
@@ -310,9 +365,13 @@ def build(case):
         middle = (bottom + top) / 2
         if case in ("vias_tail1", "vias_tail2") and net in ("TAIL1", "TAIL2"):
             bridged(drawing, net, left, right, bottom, top, case)
+        elif case == "long_dn" and net == "DN":
+            drawing.add(drawing.top, "met1", box(left - LONGER, bottom, right, top))
         else:
             drawing.add(drawing.top, "met1", box(left, bottom, right, top))
         if net == "TAIL2" and case == "missing_label":
+            continue
+        if net == "CHOPQ_N" and case == "missing_chop_label":
             continue
         if net == "NBIAS":
             label_on_met2(drawing, net, left + 0.5, middle)
