@@ -32,6 +32,7 @@ module wb_sequencer #(
     input  logic CLK,
     input  logic EN,
     input  logic GAIN,
+    input  logic CHOP,
     input  logic BIASOK,
     output logic PULL,
     output logic PULL_N,
@@ -39,6 +40,8 @@ module wb_sequencer #(
     output logic CONNECT_N,
     output logic G100,
     output logic G100_N,
+    output logic CHOPQ,
+    output logic CHOPQ_N,
     output logic READY
 );
 
@@ -111,6 +114,21 @@ module wb_sequencer #(
         .CLK  (CLK),
         .GATE (clock_enable),
         .GCLK (count_clock)
+    );
+
+    // ------------------------------------------------------------------------------
+    // Chopper polarity latch
+    // ------------------------------------------------------------------------------
+
+    // Transparent while EN is low and held from its rising edge, so the input
+    // stages keep one polarity for the whole burst. CHOP is not synchronised
+    // and a change while EN is high moves nothing; the flow leaves the latch
+    // untimed against CLK.
+    sky130_fd_sc_hd__dlxbn_1 chop_latch (
+        .D      (CHOP),
+        .GATE_N (EN),
+        .Q      (CHOPQ),
+        .Q_N    (CHOPQ_N)
     );
 
     // ------------------------------------------------------------------------------

@@ -19,6 +19,7 @@ module wb_sequencer_check_tb;
     logic CLK = 1'b0;
     logic EN;
     logic GAIN;
+    logic CHOP;
     real  VD  = 0.0;
     real  VCM = 0.9;
     real  OUT;
@@ -29,6 +30,7 @@ module wb_sequencer_check_tb;
         .CLK      (CLK),
         .EN       (EN),
         .GAIN     (GAIN),
+        .CHOP     (CHOP),
         .VD       (VD),
         .VCM      (VCM),
         .OUT      (OUT),
@@ -42,6 +44,8 @@ module wb_sequencer_check_tb;
     wire CONNECT_N = dut.sequencer.CONNECT_N;
     wire G100      = dut.sequencer.G100;
     wire G100_N    = dut.sequencer.G100_N;
+    wire CHOPQ     = dut.sequencer.CHOPQ;
+    wire CHOPQ_N   = dut.sequencer.CHOPQ_N;
 
     // Rising edges at 500 ns and every microsecond after
     always #(PERIOD / 2) CLK = ~CLK;
@@ -229,12 +233,65 @@ module wb_sequencer_check_tb;
 
     // Known levels and complements, mid-cycle
     always @(negedge CLK) begin
-        check((^{PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, READY}) !== 1'bx,
-              $sformatf("outputs known: PULL %b PULL_N %b CONNECT %b CONNECT_N %b G100 %b G100_N %b READY %b",
-                        PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, READY));
-        check(PULL_N === ~PULL && CONNECT_N === ~CONNECT && G100_N === ~G100,
-              "complements are the inverse of PULL, CONNECT and G100");
+        check((^{PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, CHOPQ, CHOPQ_N, READY}) !== 1'bx,
+              $sformatf({"outputs known: PULL %b PULL_N %b CONNECT %b CONNECT_N %b G100 %b G100_N %b ",
+                         "CHOPQ %b CHOPQ_N %b READY %b"},
+                        PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, CHOPQ, CHOPQ_N, READY));
+        check(PULL_N === ~PULL && CONNECT_N === ~CONNECT && G100_N === ~G100 && CHOPQ_N === ~CHOPQ,
+              "complements are the inverse of PULL, CONNECT, G100 and CHOPQ");
     end
+
+    // Any move of the polarity with EN high fails
+    always @(CHOPQ or CHOPQ_N) begin
+        if (EN === 1'b1)
+            check(1'b0, $sformatf("CHOPQ %b CHOPQ_N %b moved with EN high", CHOPQ, CHOPQ_N));
+    end
+
+    // ------------------------------------------------------------------------------
+    // Chopper polarity
+    // ------------------------------------------------------------------------------
+
+    logic chop_taken;
+
+    function automatic void check_chop(input logic level, input string name);
+        check(CHOPQ === level && CHOPQ_N === ~level,
+              $sformatf("%s: CHOPQ %b CHOPQ_N %b, expected %b", name, CHOPQ, CHOPQ_N, level));
+    endfunction
+
+    // With EN low the latch is transparent: CHOPQ takes each level of CHOP and
+    // ends at final_level.
+    task automatic chop_follows(input logic final_level, input string name);
+        CHOP = ~final_level;
+        #20;
+        check_chop(~final_level, {name, ": CHOPQ follows CHOP while EN is low"});
+        CHOP = final_level;
+        #20;
+        check_chop(final_level, {name, ": CHOPQ follows CHOP while EN is low"});
+    endtask
+
+    // CHOP is inverted mid-cycle at a few cycles into a burst; no output of the
+    // sequencer may move before the next clock edge, and CHOPQ keeps the level
+    // taken when EN rose.
+    int chop_move_cycles[4] = '{2, 5, 9, 14};
+
+    task automatic move_chop_while_enabled(input string name);
+        logic [8:0] earlier;
+        int         cycle = 0;
+        for (int index = 0; index < 4; index++) begin
+            while (cycle < chop_move_cycles[index]) begin
+                @(negedge CLK);
+                cycle++;
+            end
+            if (EN !== 1'b1)
+                return;
+            earlier = {PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, CHOPQ, CHOPQ_N, READY};
+            CHOP   = ~CHOP;
+            #(PERIOD / 4);
+            check({PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, CHOPQ, CHOPQ_N, READY} === earlier,
+                  $sformatf("%s: no output moves when CHOP changes with EN high (cycle %0d)", name, cycle));
+            check_chop(chop_taken, $sformatf("%s: CHOPQ held (cycle %0d)", name, cycle));
+        end
+    endtask
 
     // ------------------------------------------------------------------------------
     // Steps
@@ -295,14 +352,30 @@ module wb_sequencer_check_tb;
                         name, settled / 1000.0, rose ? ready_time / 1000.0 : -1.0));
     endtask
 
-    task automatic wake(input bit gain, input real vd, input string name);
+    // CHOP is moved through the burst and the count must not restart. READY
+    // rises within the cycle after the two release edges and a full count.
+    task automatic wake(input bit gain, input real vd, input logic chop, input string name);
+        real enable_time;
+        int  ready_count;
         GAIN = gain;
         VD   = vd;
         @(negedge CLK);
+        chop_follows(chop, name);
         check_held({name, ": before EN"});
         start_recording();
-        EN = 1'b1;
+        EN          = 1'b1;
+        enable_time = $realtime;
+        chop_taken  = chop;
+        fork
+            move_chop_while_enabled(name);
+        join_none
+        ready_count = gain ? dut.sequencer.READY_COUNT_G100 : dut.sequencer.READY_COUNT_G10;
         expect_settled(gain, name);
+        check(ready_rise_time > enable_time + (ready_count + 1) * PERIOD
+              && ready_rise_time < enable_time + (ready_count + 2) * PERIOD,
+              $sformatf("%s: READY %0.3f us after EN, expected a release and a count of %0d cycles",
+                        name, (ready_rise_time - enable_time) / 1000.0, ready_count));
+        check_chop(chop, {name, ": CHOPQ at the final value"});
     endtask
 
     task automatic sleep(input string name);
@@ -311,8 +384,10 @@ module wb_sequencer_check_tb;
         EN = 1'b0;
         #10;
         check_held({name, ": reset by EN"});
+        check_chop(CHOP, {name, ": CHOPQ takes CHOP once EN falls"});
         #SLEEP_TIME;
         check_held({name, ": asleep"});
+        chop_follows(CHOP, {name, ", asleep"});
     endtask
 
     task automatic change_gain(input bit gain, input string name);
@@ -320,6 +395,9 @@ module wb_sequencer_check_tb;
         @(negedge CLK);
         start_recording();
         GAIN = gain;
+        fork
+            move_chop_while_enabled(name);
+        join_none
         for (int edge_index = 1; edge_index <= RESTART_MAX && !restarted; edge_index++) begin
             @(posedge CLK);
             #(PERIOD / 4);
@@ -328,27 +406,37 @@ module wb_sequencer_check_tb;
         check_held({name, ": restart"});
         check(G100 === gain, $sformatf("%s: G100 switches with the restart", name));
         expect_settled(gain, name);
+        check_chop(chop_taken, {name, ": CHOPQ kept through the restart"});
     endtask
 
-    // EN falls a quarter cycle after an edge and returns after low_time
+    // EN falls a quarter cycle after an edge and returns after low_time. CHOP
+    // moves while EN is still high, and the latch takes it only once EN falls.
     task automatic drop_enable(input real low_time, input string name);
         real return_time;
         int  ready_count;
+        CHOP = ~chop_taken;
         @(posedge CLK);
         #(PERIOD / 4);
+        check_chop(chop_taken, {name, ": CHOPQ held until EN falls"});
         EN = 1'b0;
         #10;
         check_held({name, ": reset by EN"});
+        check_chop(CHOP, {name, ": CHOPQ takes CHOP once EN falls"});
         #(low_time - 10.0);
         check_held({name, ": held until EN returns"});
         start_recording();
         EN          = 1'b1;
         return_time = $realtime;
+        chop_taken  = CHOP;
+        fork
+            move_chop_while_enabled(name);
+        join_none
         ready_count = GAIN ? dut.sequencer.READY_COUNT_G100 : dut.sequencer.READY_COUNT_G10;
         expect_settled(GAIN, name);
         check(ready_rise_time - return_time >= ready_count * PERIOD,
               $sformatf("%s: READY %0.3f us after EN returns, a full count is %0d us",
                         name, (ready_rise_time - return_time) / 1000.0, ready_count));
+        check_chop(chop_taken, {name, ": CHOPQ at the final value"});
     endtask
 
     task automatic lose_bias(input string name);
@@ -357,13 +445,16 @@ module wb_sequencer_check_tb;
         force dut.sequencer.BIASOK = 1'b0;
         #10;
         check_held({name, ": reset by BIASOK"});
+        CHOP = ~CHOP;
         repeat (4) @(negedge CLK);
         check_held({name, ": held with BIASOK low"});
+        check_chop(chop_taken, {name, ": CHOPQ held with BIASOK low"});
         start_recording();
         release dut.sequencer.BIASOK;
         #10;
         check(dut.sequencer.BIASOK === 1'b1, $sformatf("%s: BIASOK back after the release", name));
         expect_settled(GAIN, name);
+        check_chop(chop_taken, {name, ": CHOPQ held through the loss"});
     endtask
 
     // ------------------------------------------------------------------------------
@@ -376,18 +467,20 @@ module wb_sequencer_check_tb;
         #1;
         EN   = 1'b0;
         GAIN = 1'b0;
+        CHOP = 1'b0;
         check_measurement();
         #(5 * PERIOD);
         check_held("power-up with EN low");
+        chop_follows(1'b0, "power-up");
 
-        // Wake-up in each range and sign
-        wake(1'b0,  FULL_SCALE, "gain 10, +5 mV");
-        sleep("gain 10, +5 mV");
-        wake(1'b0, -FULL_SCALE, "gain 10, -5 mV");
-        sleep("gain 10, -5 mV");
-        wake(1'b1,  FULL_SCALE, "gain 100, +5 mV");
-        sleep("gain 100, +5 mV");
-        wake(1'b1, -FULL_SCALE, "gain 100, -5 mV");
+        // Wake-up in each range, sign and polarity
+        wake(1'b0,  FULL_SCALE, 1'b0, "gain 10, +5 mV, CHOP 0");
+        sleep("gain 10, +5 mV, CHOP 0");
+        wake(1'b0, -FULL_SCALE, 1'b1, "gain 10, -5 mV, CHOP 1");
+        sleep("gain 10, -5 mV, CHOP 1");
+        wake(1'b1,  FULL_SCALE, 1'b1, "gain 100, +5 mV, CHOP 1");
+        sleep("gain 100, +5 mV, CHOP 1");
+        wake(1'b1, -FULL_SCALE, 1'b0, "gain 100, -5 mV, CHOP 0");
 
         // Range change while active
         change_gain(1'b0, "GAIN 100 to 10");

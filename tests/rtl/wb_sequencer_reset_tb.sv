@@ -10,11 +10,12 @@ module wb_sequencer_reset_tb;
 
     localparam real PERIOD  = 1000.0;
     localparam int  CYCLES  = 8;
-    localparam int  OUTPUTS = 7;
+    localparam int  OUTPUTS = 9;
 
     logic CLK;
     logic EN;
     logic GAIN;
+    logic CHOP;
     logic BIASOK;
 
     wire [OUTPUTS-1:0] rtl_outputs;
@@ -24,13 +25,16 @@ module wb_sequencer_reset_tb;
         .CLK       (CLK),
         .EN        (EN),
         .GAIN      (GAIN),
+        .CHOP      (CHOP),
         .BIASOK    (BIASOK),
-        .PULL      (rtl_outputs[6]),
-        .PULL_N    (rtl_outputs[5]),
-        .CONNECT   (rtl_outputs[4]),
-        .CONNECT_N (rtl_outputs[3]),
-        .G100      (rtl_outputs[2]),
-        .G100_N    (rtl_outputs[1]),
+        .PULL      (rtl_outputs[8]),
+        .PULL_N    (rtl_outputs[7]),
+        .CONNECT   (rtl_outputs[6]),
+        .CONNECT_N (rtl_outputs[5]),
+        .G100      (rtl_outputs[4]),
+        .G100_N    (rtl_outputs[3]),
+        .CHOPQ     (rtl_outputs[2]),
+        .CHOPQ_N   (rtl_outputs[1]),
         .READY     (rtl_outputs[0])
     );
 
@@ -38,13 +42,16 @@ module wb_sequencer_reset_tb;
         .CLK       (CLK),
         .EN        (EN),
         .GAIN      (GAIN),
+        .CHOP      (CHOP),
         .BIASOK    (BIASOK),
-        .PULL      (gate_outputs[6]),
-        .PULL_N    (gate_outputs[5]),
-        .CONNECT   (gate_outputs[4]),
-        .CONNECT_N (gate_outputs[3]),
-        .G100      (gate_outputs[2]),
-        .G100_N    (gate_outputs[1]),
+        .PULL      (gate_outputs[8]),
+        .PULL_N    (gate_outputs[7]),
+        .CONNECT   (gate_outputs[6]),
+        .CONNECT_N (gate_outputs[5]),
+        .G100      (gate_outputs[4]),
+        .G100_N    (gate_outputs[3]),
+        .CHOPQ     (gate_outputs[2]),
+        .CHOPQ_N   (gate_outputs[1]),
         .READY     (gate_outputs[0])
     );
 
@@ -61,12 +68,14 @@ module wb_sequencer_reset_tb;
 
     function automatic string output_name(input int index);
         case (index)
-            6: return "PULL";
-            5: return "PULL_N";
-            4: return "CONNECT";
-            3: return "CONNECT_N";
-            2: return "G100";
-            1: return "G100_N";
+            8: return "PULL";
+            7: return "PULL_N";
+            6: return "CONNECT";
+            5: return "CONNECT_N";
+            4: return "G100";
+            3: return "G100_N";
+            2: return "CHOPQ";
+            1: return "CHOPQ_N";
             default: return "READY";
         endcase
     endfunction
@@ -97,12 +106,16 @@ module wb_sequencer_reset_tb;
         gate_total += $countones(gate_unknown);
     endtask
 
-    // Clock toggling with a sample a quarter cycle after each edge
-    task automatic toggle_clock(input int cycles);
+    // Clock toggling with a sample a quarter cycle after each edge. With
+    // move_chop set, CHOP takes the other level every second cycle; that is
+    // done only while EN is known to be low, where the latch is transparent.
+    task automatic toggle_clock(input int cycles, input bit move_chop = 1'b0);
         for (int cycle = 0; cycle < cycles; cycle++) begin
             CLK = 1'b1;
             #(PERIOD / 4) sample();
             #(PERIOD / 4) CLK = 1'b0;
+            if (move_chop && cycle % 2 == 1)
+                CHOP = ~CHOP;
             #(PERIOD / 4) sample();
             #(PERIOD / 4);
         end
@@ -115,6 +128,7 @@ module wb_sequencer_reset_tb;
     initial begin
         CLK    = 1'bx;
         GAIN   = 1'bx;
+        CHOP   = 1'bx;
         EN     = 1'bx;
         BIASOK = 1'bx;
 
@@ -123,36 +137,43 @@ module wb_sequencer_reset_tb;
         #1;
         EN     = 1'b0;
         BIASOK = 1'b0;
+        CHOP   = 1'b0;
 
-        // Clock and GAIN unknown
+        // Clock and GAIN unknown, CHOP at each level
         begin_phase();
         #100 sample();
         #(5 * PERIOD) sample();
-        end_phase("EN and BIASOK low, CLK and GAIN unknown");
+        CHOP = 1'b1;
+        #100 sample();
+        #(5 * PERIOD) sample();
+        end_phase("EN and BIASOK low, CLK and GAIN unknown, CHOP at each level");
 
         // Clock toggling, GAIN unknown
         begin_phase();
-        toggle_clock(CYCLES);
-        end_phase("EN and BIASOK low, clock toggling, GAIN unknown");
+        toggle_clock(CYCLES, 1'b1);
+        end_phase("EN and BIASOK low, clock toggling, GAIN unknown, CHOP moving");
 
         // One reset input unknown, the other low
         begin_phase();
         BIASOK = 1'bx;
-        toggle_clock(CYCLES);
-        end_phase("EN low, BIASOK unknown, clock toggling, GAIN unknown");
+        toggle_clock(CYCLES, 1'b1);
+        end_phase("EN low, BIASOK unknown, clock toggling, GAIN unknown, CHOP moving");
 
+        // The latch holds with its gate unknown, so CHOP stays still here
         begin_phase();
         EN     = 1'bx;
         BIASOK = 1'b0;
         toggle_clock(CYCLES);
-        end_phase("BIASOK low, EN unknown, clock toggling, GAIN unknown");
+        end_phase($sformatf("BIASOK low, EN unknown, clock toggling, GAIN unknown, CHOP at %b", CHOP));
 
         // Clock unknown again after toggling
         begin_phase();
         EN  = 1'b0;
         CLK = 1'bx;
         #(2 * PERIOD) sample();
-        end_phase("EN and BIASOK low, CLK unknown after toggling");
+        CHOP = ~CHOP;
+        #(2 * PERIOD) sample();
+        end_phase("EN and BIASOK low, CLK unknown after toggling, CHOP at each level");
 
         $display("unknown outputs over %0d samples: rtl %0d, gates %0d", samples, rtl_total, gate_total);
         $display("reset_unknowns = %0d", rtl_total + gate_total);

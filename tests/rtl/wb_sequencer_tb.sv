@@ -12,10 +12,11 @@ module wb_sequencer_tb;
     logic CLK    = 1'b0;
     logic EN;
     logic GAIN;
+    logic CHOP;
     logic BIASOK;
     logic clock_running = 1'b0;
 
-    wire PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, READY;
+    wire PULL, PULL_N, CONNECT, CONNECT_N, G100, G100_N, CHOPQ, CHOPQ_N, READY;
 
     int passed = 0;
     int failed = 0;
@@ -24,6 +25,7 @@ module wb_sequencer_tb;
         .CLK       (CLK),
         .EN        (EN),
         .GAIN      (GAIN),
+        .CHOP      (CHOP),
         .BIASOK    (BIASOK),
         .PULL      (PULL),
         .PULL_N    (PULL_N),
@@ -31,6 +33,8 @@ module wb_sequencer_tb;
         .CONNECT_N (CONNECT_N),
         .G100      (G100),
         .G100_N    (G100_N),
+        .CHOPQ     (CHOPQ),
+        .CHOPQ_N   (CHOPQ_N),
         .READY     (READY)
     );
 
@@ -55,8 +59,8 @@ module wb_sequencer_tb;
     endtask
 
     task automatic check_pairs(input string name);
-        check(PULL_N === ~PULL && CONNECT_N === ~CONNECT && G100_N === ~G100
-              && (^{PULL, CONNECT, G100, READY}) !== 1'bx,
+        check(PULL_N === ~PULL && CONNECT_N === ~CONNECT && G100_N === ~G100 && CHOPQ_N === ~CHOPQ
+              && (^{PULL, CONNECT, G100, CHOPQ, READY}) !== 1'bx,
               $sformatf("%s: complements and known levels", name));
     endtask
 
@@ -64,10 +68,36 @@ module wb_sequencer_tb;
     int overlaps = 0;
     always @(negedge CLK) if (PULL === 1'b1 && CONNECT === 1'b1) overlaps++;
 
+    // The polarity must never move while EN is high
+    int chop_moves = 0;
+    always @(CHOPQ or CHOPQ_N) if (EN === 1'b1) chop_moves++;
+
+    // ------------------------------------------------------------------------------
+    // Chopper polarity
+    // ------------------------------------------------------------------------------
+
+    logic chop_taken;
+
+    task automatic check_chop(input logic level, input string name);
+        check(CHOPQ === level && CHOPQ_N === ~level,
+              $sformatf("%s: CHOPQ %b CHOPQ_N %b, expected %b", name, CHOPQ, CHOPQ_N, level));
+    endtask
+
+    // With EN low the latch is transparent, clock or no clock
+    task automatic check_chop_follows(input string name);
+        for (int step = 0; step < 4; step++) begin
+            CHOP = ~CHOP;
+            #10;
+            check_chop(CHOP, $sformatf("%s: CHOPQ follows CHOP %0d", name, step));
+        end
+    endtask
+
     // Count the edges from the reference edge, sampling each cycle at its middle,
     // and compare the edge of each output step with the expected count.
+    // With toggle_chop set, CHOP is inverted after every third sample, so the
+    // count is checked while the latch input moves.
     task automatic expect_sequence(input int pull_at, input int connect_at, input int ready_at,
-                                   input bit g100, input string name);
+                                   input bit g100, input string name, input bit toggle_chop = 1'b0);
         int pull_edge    = -1;
         int connect_edge = -1;
         int ready_edge   = -1;
@@ -79,6 +109,9 @@ module wb_sequencer_tb;
             if (connect_edge < 0 && CONNECT === 1'b1) connect_edge = edge_index;
             if (ready_edge < 0 && READY === 1'b1)     ready_edge   = edge_index;
             check_pairs($sformatf("%s edge %0d", name, edge_index));
+            check_chop(chop_taken, $sformatf("%s edge %0d: CHOPQ held", name, edge_index));
+            if (toggle_chop && edge_index % 3 == 0)
+                CHOP = ~CHOP;
         end
         check(G100 === g100, $sformatf("%s: G100 %b, expected %b", name, G100, g100));
         check(pull_edge == pull_at,
@@ -92,10 +125,13 @@ module wb_sequencer_tb;
     endtask
 
     // Raise EN mid-cycle; the synchroniser releases on the second edge
-    task automatic wake(input bit gain);
+    task automatic wake(input bit gain, input bit chop);
         GAIN = gain;
+        CHOP = chop;
         @(negedge CLK);
-        EN = 1'b1;
+        check_chop(chop, "CHOPQ before EN");
+        EN         = 1'b1;
+        chop_taken = chop;
         @(posedge CLK);
         #(PERIOD / 4);
         check(dut.released === 1'b0, "reset held after the first edge");
@@ -112,6 +148,7 @@ module wb_sequencer_tb;
         #10;
         check_held({name, ": asynchronous reset by EN"});
         check_pairs({name, ": reset by EN"});
+        check_chop(CHOP, {name, ": CHOPQ takes CHOP once EN falls"});
         @(posedge CLK);
     endtask
 
@@ -127,15 +164,25 @@ module wb_sequencer_tb;
         EN     = 1'b0;
         BIASOK = 1'b0;
         GAIN   = 1'b0;
+        CHOP   = 1'b0;
         #100;
         check_held("power-up with EN low");
         check_pairs("power-up with EN low");
-        BIASOK = 1'b1;
-        EN     = 1'b1;
-        #(10 * PERIOD);
+        check_chop_follows("power-up without a clock");
+        BIASOK     = 1'b1;
+        CHOP       = 1'b1;
+        #10;
+        EN         = 1'b1;
+        chop_taken = 1'b1;
+        #PERIOD;
+        CHOP = 1'b0;
+        #(9 * PERIOD);
         check_held("EN high without a clock");
         check(dut.released === 1'b0, "no release without a clock");
+        check_chop(1'b1, "EN high without a clock: CHOPQ held");
         EN = 1'b0;
+        #10;
+        check_chop(1'b0, "EN low without a clock: CHOPQ takes CHOP");
         #PERIOD;
 
         // Gated clock stays quiet in reset
@@ -144,14 +191,15 @@ module wb_sequencer_tb;
         #1;
         check(dut.count_clock === 1'b0, "gated clock off in reset");
 
-        // Gain 10 from reset
-        wake(1'b0);
-        expect_sequence(4, 5, 6, 1'b0, "gain 10");
+        // Gain 10 from reset, CHOP moving through the count
+        wake(1'b0, 1'b1);
+        expect_sequence(4, 5, 6, 1'b0, "gain 10", 1'b1);
         sleep("gain 10");
+        check_chop_follows("gain 10 asleep");
 
-        // Gain 100 from reset
-        wake(1'b1);
-        expect_sequence(21, 22, 27, 1'b1, "gain 100");
+        // Gain 100 from reset, CHOP moving through the count
+        wake(1'b1, 1'b0);
+        expect_sequence(21, 22, 27, 1'b1, "gain 100", 1'b1);
 
         // GAIN change once READY, restart counted from the third edge after the change
         @(negedge CLK);
@@ -202,14 +250,22 @@ module wb_sequencer_tb;
         #1;
         check(dut.count_clock === 1'b0, "gated clock off after EN falls");
         check_held("EN low with the clock running");
+        check_chop_follows("EN low with the clock running");
 
-        // Reset by BIASOK
-        wake(1'b0);
+        // Each range at the other polarity
+        wake(1'b1, 1'b1);
+        expect_sequence(21, 22, 27, 1'b1, "gain 100 at CHOP 1", 1'b1);
+        sleep("gain 100 at CHOP 1");
+
+        // Reset by BIASOK leaves the polarity alone
+        wake(1'b0, 1'b0);
         expect_sequence(4, 5, 6, 1'b0, "gain 10 before BIASOK falls");
         @(negedge CLK);
         BIASOK = 1'b0;
+        CHOP   = 1'b1;
         #10;
         check_held("asynchronous reset by BIASOK");
+        check_chop(1'b0, "CHOPQ held with BIASOK low");
         repeat (4) @(posedge CLK);
         #(PERIOD / 4);
         check_held("BIASOK low with EN high");
@@ -217,7 +273,7 @@ module wb_sequencer_tb;
         BIASOK = 1'b1;
         repeat (2) @(posedge CLK);
         #(PERIOD / 4);
-        expect_sequence(4, 5, 6, 1'b0, "gain 10 after BIASOK returns");
+        expect_sequence(4, 5, 6, 1'b0, "gain 10 after BIASOK returns", 1'b1);
 
         // Clock stopped while connected
         clock_running = 1'b0;
@@ -225,6 +281,7 @@ module wb_sequencer_tb;
         check(READY === 1'b1 && CONNECT === 1'b1, "outputs kept with the clock stopped");
 
         check(overlaps == 0, $sformatf("PULL and CONNECT high together in %0d cycles", overlaps));
+        check(chop_moves == 0, $sformatf("CHOPQ or CHOPQ_N moved %0d times with EN high", chop_moves));
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -32,6 +32,11 @@ R1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u
 X0 VGND D Q VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
 
+.subckt sky130_fd_sc_hd__dlxbn_1 D GATE_N VGND VNB VPB VPWR Q Q_N
+X0 VGND a_1124_47# Q_N VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VGND a_716_21# Q VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
 .subckt sky130_fd_sc_hd__pair_1 A VGND VNB VPB
 + VPWR Y
 Xfirst A VGND VNB VPB VPWR mid sky130_fd_sc_hd__inv_1
@@ -45,6 +50,8 @@ LIBRARY = {
     "sky130_fd_sc_hd__dfrtp_1": {"ports": {"CLK": {"direction": "input"}, "D": {"direction": "input"},
                                            "RESET_B": {"direction": "input"}, "Q": {"direction": "output"}}},
     "sky130_fd_sc_hd__pair_1": {"ports": {"A": {"direction": "input"}, "Y": {"direction": "output"}}},
+    "sky130_fd_sc_hd__dlxbn_1": {"ports": {"D": {"direction": "input"}, "GATE_N": {"direction": "input"},
+                                           "Q": {"direction": "output"}, "Q_N": {"direction": "output"}}},
 }
 
 # Tie into a flop, its output through a two-cell pair and an inverter
@@ -77,6 +84,20 @@ TOP = {
 }
 
 PORTS = "OUT OUT_N CLK RST"
+
+# Latch with both outputs on ports, its gate shared with the flop's reset
+LATCH_TOP = copy.deepcopy(TOP)
+LATCH_TOP["ports"].update({
+    "POLARITY":   {"direction": "input",  "bits": [6]},
+    "POLARITY_Q": {"direction": "output", "bits": [7]},
+    "POLARITY_N": {"direction": "output", "bits": [8]},
+})
+LATCH_TOP["cells"]["polarity_latch"] = {
+    "hide_name": 0, "type": "sky130_fd_sc_hd__dlxbn_1",
+    "connections": {"D": [6], "GATE_N": [3], "Q": [7], "Q_N": [8]},
+}
+
+LATCH_PORTS = "OUT OUT_N CLK RST POLARITY POLARITY_Q POLARITY_N"
 
 
 class GatesToSpiceTest(unittest.TestCase):
@@ -137,6 +158,33 @@ class GatesToSpiceTest(unittest.TestCase):
                                                   "sky130_fd_sc_hd__pair_1", "sky130_fd_sc_hd__inv_1"]))
         self.assertIn(".subckt sky130_fd_sc_hd__pair_1 A VGND VNB VPB VPWR Y", lines)
         self.assertEqual(sum(1 for line in lines if line.lower().startswith(".ends")), 5)
+
+    def test_latch_with_both_outputs(self):
+        status, message = self.run_tool(self.write_gates(LATCH_TOP), ports=LATCH_PORTS)
+        self.assertEqual(status, 0, message)
+        with open(self.output) as handle:
+            lines = handle.read().splitlines()
+        self.assertIn(".subckt top OUT OUT_N CLK RST POLARITY POLARITY_Q POLARITY_N DVDD VSS", lines)
+        self.assertIn("Xpolarity_latch POLARITY RST VSS VSS DVDD DVDD POLARITY_Q POLARITY_N sky130_fd_sc_hd__dlxbn_1",
+                      lines)
+        self.assertIn(".subckt sky130_fd_sc_hd__dlxbn_1 D GATE_N VGND VNB VPB VPWR Q Q_N", lines)
+
+    def test_latch_with_one_output_used(self):
+        top = copy.deepcopy(LATCH_TOP)
+        del top["ports"]["POLARITY_N"]
+        del top["cells"]["polarity_latch"]["connections"]["Q_N"]
+        status, message = self.run_tool(self.write_gates(top), ports="OUT OUT_N CLK RST POLARITY POLARITY_Q")
+        self.assertEqual(status, 0, message)
+        with open(self.output) as handle:
+            lines = handle.read().splitlines()
+        self.assertIn("Xpolarity_latch POLARITY RST VSS VSS DVDD DVDD POLARITY_Q Xpolarity_latch_Q_N_open "
+                      "sky130_fd_sc_hd__dlxbn_1", lines)
+
+    def test_latch_outputs_swapped_onto_one_net(self):
+        top = copy.deepcopy(LATCH_TOP)
+        top["cells"]["polarity_latch"]["connections"]["Q_N"] = [7]
+        top["ports"]["POLARITY_N"]["bits"] = [9]
+        self.expect_failure(self.write_gates(top), "has 2 drivers", ports=LATCH_PORTS)
 
     # --------------------------------------------------------------------------
     # Garbled or missing input
