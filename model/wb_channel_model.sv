@@ -13,6 +13,7 @@ module wb_channel_model (
     input  logic PULL,
     input  logic CONNECT,
     input  logic G100,
+    input  logic CHOPQ,
     input  real  INP,
     input  real  INN,
     input  real  VCM,
@@ -87,11 +88,13 @@ module wb_channel_model (
         .SLEW_UP   (2.32),
         .SLEW_DOWN (2.85),
         .START_V   (0.021),
-        .LAG_US    (0.44)
+        .LAG_US    (0.44),
+        .OFFSET_V  (17.8e-9)
     ) xa (
         .STEP    (step),
         .STEP_NS (step_ns),
         .ENABLED (biased),
+        .CHOPQ   (CHOPQ),
         .P1      (INP),
         .N1      (INN),
         .P2      (VCM),
@@ -112,6 +115,7 @@ module wb_channel_model (
         .STEP    (step),
         .STEP_NS (step_ns),
         .ENABLED (biased),
+        .CHOPQ   (CHOPQ),
         .P1      (INN),
         .N1      (INP),
         .P2      (fb),

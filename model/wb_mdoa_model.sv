@@ -4,8 +4,10 @@
 
 `timescale 1ns / 1ps
 
-// out = A(s) [(P1 - N1) + (P2 - N2) + offset], with A(s) = wu / (s (1 + s/wp2)),
-// the integrator limited to the slew rates and the output range.
+// out = A(s) [(P1 - N1) + (P2 - N2) + sign offset], with A(s) = wu / (s (1 +
+// s/wp2)), the integrator limited to the slew rates and the output range. The
+// sign is -1 while CHOPQ is high, as the choppers invert the input stage's
+// own error.
 module wb_mdoa_model #(
     parameter string NAME         = "xa",
     parameter real   GBW_MHZ      = 4.33,
@@ -13,11 +15,13 @@ module wb_mdoa_model #(
     parameter real   SLEW_UP      = 2.32,    // V/us
     parameter real   SLEW_DOWN    = 2.85,    // V/us
     parameter real   START_V      = 0.021,
-    parameter real   LAG_US       = 0.44
+    parameter real   LAG_US       = 0.44,
+    parameter real   OFFSET_V     = 0.0
 ) (
     input  logic STEP,
     input  real  STEP_NS,
     input  logic ENABLED,
+    input  logic CHOPQ,
     input  real  P1,
     input  real  N1,
     input  real  P2,
@@ -34,7 +38,7 @@ module wb_mdoa_model #(
     real lag_us     = LAG_US;
     real out_low_v  = 0.0;      // the rails
     real out_high_v = 1.8;
-    real offset_v   = 0.0;
+    real offset_v   = OFFSET_V;
 
     initial begin
         void'($value$plusargs({"wb_", NAME, "_gbw_mhz=%f"}, gbw_mhz));
@@ -52,8 +56,12 @@ module wb_mdoa_model #(
     real integrator;
     real output_v;
     real awake_at;
+    real offset_term;
 
     assign OUT = output_v;
+
+    // An unknown polarity gives no number, so it cannot pass unseen
+    assign offset_term = (CHOPQ === 1'b0) ? offset_v : (CHOPQ === 1'b1) ? -offset_v : 0.0 / 0.0;
 
     initial begin
         integrator = 0.0;
@@ -83,7 +91,7 @@ module wb_mdoa_model #(
         end else if ($realtime >= awake_at) begin
             wu  = 2.0 * PI * gbw_mhz * 1e6;
             wp2 = 2.0 * PI * p2_mhz * 1e6;
-            vin = (P1 - N1) + (P2 - N2) + offset_v;
+            vin = (P1 - N1) + (P2 - N2) + offset_term;
 
             // integrator in V/us, slew limited
             rate = wu * vin * 1e-6;

@@ -8,6 +8,7 @@ module wetbridge_model (
     input  logic CLK,
     input  logic EN,
     input  logic GAIN,
+    input  logic CHOP,
     input  real  VD,
     input  real  VCM,
     output real  OUT,
@@ -22,6 +23,7 @@ module wetbridge_model (
     logic pull, pull_n;
     logic connect, connect_n;
     logic g100, g100_n;
+    logic chopq, chopq_n;
     real  ya;
     real  inp;
     real  inn;
@@ -34,6 +36,7 @@ module wetbridge_model (
         .PULL     (pull),
         .CONNECT  (connect),
         .G100     (g100),
+        .CHOPQ    (chopq),
         .INP      (inp),
         .INN      (inn),
         .VCM      (VCM),
@@ -47,6 +50,7 @@ module wetbridge_model (
         .CLK       (CLK),
         .EN        (EN),
         .GAIN      (GAIN),
+        .CHOP      (CHOP),
         .BIASOK    (biasok),
         .PULL      (pull),
         .PULL_N    (pull_n),
@@ -54,6 +58,8 @@ module wetbridge_model (
         .CONNECT_N (connect_n),
         .G100      (g100),
         .G100_N    (g100_n),
+        .CHOPQ     (chopq),
+        .CHOPQ_N   (chopq_n),
         .READY     (READY)
     );
 

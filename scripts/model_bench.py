@@ -38,6 +38,7 @@ BLOCK_FIGURES = {
                 "active_ua", "waking_ua", "off_na"],
 }
 WAKEUP_FIGURES = ["ya_settle_us", "settle_us"]
+MODEL_FIGURES = ["average_current_ua", "burst_us", "offset_chop0_uv", "offset_chop1_uv", "chopped_offset_uv"]
 
 # as the transistor bench: EN 2 us into each run, 0.1 % bands
 EN_AT_US = 2.0
@@ -211,9 +212,11 @@ def model_parameters(blocks, avdd):
         parameters[name + "lag_us"] = max(0.0, wake[f"awake_{side}_us"] - wake["biased_us"])
         parameters[name + "slew_up"] = wake[f"slew_up_{side}"]
         parameters[name + "slew_down"] = wake[f"slew_down_{side}"]
+    # The channel's input offset is (E_A - E_B) / 2, so XA carries twice the
+    # offset measured at the input.
     parameters.update({
         "wb_xa_out_ohm":  blocks["output"]["out_ohm"],
-        "wb_xa_offset_v": dc["offset_v"],
+        "wb_xa_offset_v": 2.0 * dc["offset_v"],
         "wb_error_g10":   dc["error_g10"],
         "wb_error_g100":  dc["error_g100"],
         "wb_series_ohm":  dc["series_ohm"],
@@ -305,6 +308,16 @@ def settling_times(rows):
     return ya_time - EN_AT_US, out_time - EN_AT_US
 
 
+def check_offsets(model, offset_v):
+    """The model's input offset in bursts at CHOP = 0 and 1 must be +offset_v
+    and -offset_v, the measured offset with the sign that the latch gave."""
+    for name, sign in (("offset_chop0_uv", 1.0), ("offset_chop1_uv", -1.0)):
+        expected_uv = sign * offset_v * 1e6
+        if abs(model[name] - expected_uv) > 1e-3 + 1e-6 * abs(expected_uv):
+            raise BenchError(f"model {name} = {model[name]:.4f}, expected {expected_uv:.4f} "
+                             f"from the measured offset")
+
+
 def error_pct(model, transistor):
     if transistor <= 0:
         raise BenchError(f"transistor time {transistor} us is not positive")
@@ -345,7 +358,7 @@ def run_model(parameters, folder, root, pdk_root):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "$finish called" not in text:
         raise BenchError(f"the model run failed, see {log}")
-    return read_figures(text, ["average_current_ua", "burst_us"], "model run")
+    return read_figures(text, MODEL_FIGURES, "model run")
 
 
 # ------------------------------------------------------------------------------
@@ -391,6 +404,7 @@ def main(argv=None):
             blocks = {name: futures[name].result() for name in BLOCK_DECKS}
             parameters = model_parameters(blocks, avdd)
             model = run_model(parameters, work / "model", ROOT, pdk_root)
+            check_offsets(model, blocks["dc"]["offset_v"])
             transistor = {name: futures[name].result() for name in WAKEUP_DECKS}
 
         errors = {}
@@ -412,6 +426,10 @@ def main(argv=None):
         print(f"wakeup_error_pct = {value:.4f}")
         print(f"burst_us = {model['burst_us']:.4f}")
         print(f"average_current_ua = {model['average_current_ua']:.6f}")
+        print("offsets below are the host's average of CHOP = 0 and 1 bursts on the model's offset "
+              "parameters, not a residual of the circuit")
+        for name in ("offset_chop0_uv", "offset_chop1_uv", "chopped_offset_uv"):
+            print(f"{name} = {model[name]:.4f}")
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

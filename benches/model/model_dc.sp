@@ -5,12 +5,12 @@ wetbridge model parameters: gain error, offset, gates and supply states
 
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
-
 .param vd     = 0
 .param g100   = 0
 .param en     = 1
 .param pulled = 0
 .param toff   = 1
+.param chop   = 0
 .csparam vdd = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -38,7 +38,8 @@ vconnect_n connect_n 0 {pulled*dvdd}
 vg100      g100      0 {g100*dvdd}
 vg100_n    g100_n    0 {(1-g100)*dvdd}
 
-xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n
+xchop dvdd 0 chopq chopq_n wb_chop chop={chop}
+xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n chopq chopq_n
 + wb_channel
 xload out mid wb_load
 

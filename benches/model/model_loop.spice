@@ -6,13 +6,15 @@
 
 .include $ROOT/benches/wb_fixture.spice
 
+.param chop = 0
+
 vavdd  avdd   0 {vdd}
 vdvdd  dvdd   0 {dvdd}
 vref   vcmsrc 0 0.9
 rvcm   vcmsrc vcm 50
 vmid   mid    0 0.9
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=0
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=0 chop={chop}
 xbias avdd 0 en nbias pcas pdn biasok wb_bias
 
 * ------------------------------------------------------------------------------
@@ -20,7 +22,7 @@ xbias avdd 0 en nbias pcas pdn biasok wb_bias
 * ------------------------------------------------------------------------------
 
 xsource avdd 0 mid vcm fb g100 g100_n wb_feedback
-xdut avdd 0 mid mid fb out out_drive nbias pcas pdn en wb_mdoa
+xdut avdd 0 mid mid fb out out_drive nbias pcas pdn en chopq chopq_n wb_mdoa
 
 * Tian injection between the output and its N2 net
 vloop out out_drive 0 ac 0

@@ -4,10 +4,10 @@ wetbridge model parameters: op-amp output resistance under a load step
 * ==============================================================================
 
 .include $ROOT/benches/wb_fixture.spice
-
 .param tstep = 2u
 .param tread = 300n
 .param istep = 10u
+.param chop  = 0
 .csparam tstep = {tstep}
 .csparam tread = {tread}
 .csparam istep = {istep}
@@ -18,7 +18,7 @@ vref   vcmsrc 0 0.9
 rvcm   vcmsrc vcm 50
 vmid   mid    0 0.9
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=0
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=0 chop={chop}
 xbias avdd 0 en nbias pcas pdn biasok wb_bias
 
 * ------------------------------------------------------------------------------
@@ -27,7 +27,7 @@ xbias avdd 0 en nbias pcas pdn biasok wb_bias
 
 * The servo's 1 s time constant leaves the first stage where it was, so the
 * output moves only through the output stage and its Miller loop.
-xdut   avdd 0 mid mid mid servo out nbias pcas pdn en wb_mdoa
+xdut   avdd 0 mid mid mid servo out nbias pcas pdn en chopq chopq_n wb_mdoa
 rservo out servo 1meg
 cservo servo 0 1u
 iload  out 0 pulse(0 {istep} {tstep} 5n 5n 1 2)

@@ -4,11 +4,11 @@ wetbridge model parameters: reference start-up and op-amp wake and slew
 * ==============================================================================
 
 .include $ROOT/benches/wb_fixture.spice
-
 .param ten   = 2u
 .param tup   = 10u
 .param tdown = 14u
 .param tstop = 18u
+.param chop  = 0
 .csparam ten   = {ten}
 .csparam tup   = {tup}
 .csparam tdown = {tdown}
@@ -34,6 +34,7 @@ rconnect_n connect_n 0 1k
 vg100      g100   0 0
 vg100_n    g100_n 0 {dvdd}
 
+xchop dvdd 0 chopq chopq_n wb_chop chop={chop}
 xbias avdd 0 en nbias pcas pdn biasok wb_bias
 
 * ------------------------------------------------------------------------------
@@ -45,16 +46,16 @@ xbias avdd 0 en nbias pcas pdn biasok wb_bias
 * of two op-amps, which a reference of their own biases, so that the first
 * reference carries two op-amps as in the channel.
 vin in 0 pwl(0 0.9 {tup} 0.9 {tup+5n} 1.4 {tdown} 1.4 {tdown+5n} 0.4)
-xfollow_a avdd 0 mid mid in out_a out_a nbias pcas pdn en wb_mdoa
-xfollow_b avdd 0 mid mid in out_b out_b nbias pcas pdn en wb_mdoa
+xfollow_a avdd 0 mid mid in out_a out_a nbias pcas pdn en chopq chopq_n wb_mdoa
+xfollow_b avdd 0 mid mid in out_b out_b nbias pcas pdn en chopq chopq_n wb_mdoa
 
 xstring avdd 0 out_a vcm fb_load g100 g100_n wb_feedback
 xhold   avdd 0 out_a pin vcm pull pull_n connect connect_n wb_hold
 xload   pin mid wb_load
 
 xbias_load avdd 0 en nbias_load pcas_load pdn_load biasok_load wb_bias
-xgate_1 avdd 0 mid gate_1 mid out_b gate_1 nbias_load pcas_load pdn_load en wb_mdoa
-xgate_2 avdd 0 mid gate_2 mid out_b gate_2 nbias_load pcas_load pdn_load en wb_mdoa
+xgate_1 avdd 0 mid gate_1 mid out_b gate_1 nbias_load pcas_load pdn_load en chopq chopq_n wb_mdoa
+xgate_2 avdd 0 mid gate_2 mid out_b gate_2 nbias_load pcas_load pdn_load en chopq chopq_n wb_mdoa
 xstring_1 avdd 0 gate_1 vcm fb_1 g100 g100_n wb_feedback
 xstring_2 avdd 0 gate_2 vcm fb_2 g100 g100_n wb_feedback
 

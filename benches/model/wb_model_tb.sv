@@ -18,6 +18,7 @@ module wb_model_tb;
     logic CLK  = 1'b0;
     logic EN   = 1'b0;
     logic GAIN = 1'b1;
+    logic CHOP = 1'b0;
     real  VD   = VD_FULL;
     real  VCM  = 0.9;
     real  OUT;
@@ -28,6 +29,7 @@ module wb_model_tb;
         .CLK      (CLK),
         .EN       (EN),
         .GAIN     (GAIN),
+        .CHOP     (CHOP),
         .VD       (VD),
         .VCM      (VCM),
         .OUT      (OUT),
@@ -89,8 +91,40 @@ module wb_model_tb;
         last_ua = IAVDD_UA;
     end
 
+    // ------------------------------------------------------------------------------
+    // Offset of chopped pairs
+    // ------------------------------------------------------------------------------
+
+    // Input-referred offset that the channel carries in the present burst,
+    // from the two op-amps' own offset terms with the sign that each applied:
+    // OUT - VCM = G (VD + (E_A - E_B) / 2).
+    function automatic real burst_offset_v();
+        return (dut.channel.xa.offset_term - dut.channel.xb.offset_term) / 2.0;
+    endfunction
+
+    real offset_sum[2]   = '{0.0, 0.0};
+    int  offset_count[2] = '{0, 0};
+    real pair_sum        = 0.0;
+    int  pairs           = 0;
+    real first_of_pair;
+
+    // The host averages the sample of each burst with the one before it, and
+    // CHOP alternates, so every pair holds both polarities.
+    task automatic take_sample(input int burst);
+        real offset;
+        offset = burst_offset_v();
+        offset_sum[CHOP]   += offset;
+        offset_count[CHOP] += 1;
+        if (burst % 2 == 0) begin
+            first_of_pair = offset;
+        end else begin
+            pair_sum += (first_of_pair + offset) / 2.0;
+            pairs++;
+        end
+    endtask
+
     // Each burst excites the bridge, waits for READY and one clock for the
-    // sample, and powers down.
+    // sample, and powers down. CHOP is set while EN is low, and alternates.
     task automatic run_bursts(output real average_ua, output real active_us);
         real start;
         real first_at;
@@ -101,6 +135,7 @@ module wb_model_tb;
         counting  = 1'b1;
         for (int burst = 0; burst < bursts; burst++) begin
             first_at = start + burst * every + EN_AT;
+            CHOP     = burst % 2;
             #(first_at - $realtime) EN = 1'b1;
             fork : wait_ready
                 @(posedge READY);
@@ -111,6 +146,11 @@ module wb_model_tb;
             join_any
             disable wait_ready;
             @(posedge CLK);
+            if (dut.chopq !== CHOP) begin
+                $display("error: CHOPQ is %b in burst %0d, CHOP was %b at EN", dut.chopq, burst, CHOP);
+                $fatal(1);
+            end
+            take_sample(burst);
             EN = 1'b0;
             active_us = active_us + ($realtime - first_at) / 1000.0;
         end
@@ -133,8 +173,8 @@ module wb_model_tb;
         void'($value$plusargs("dir=%s", dir));
         void'($value$plusargs("burst_hz=%f", burst_hz));
         void'($value$plusargs("bursts=%d", bursts));
-        if (burst_hz <= 0.0 || burst_hz > 20e3 || bursts < 1) begin
-            $display("error: bursts need a rate from above 0 to 20 kHz and a count of 1 or more");
+        if (burst_hz <= 0.0 || burst_hz > 20e3 || bursts < 2) begin
+            $display("error: bursts need a rate from above 0 to 20 kHz and a count of 2 or more");
             $fatal(1);
         end
         // each run starts on a whole clock period, 50 us after the last
@@ -147,6 +187,10 @@ module wb_model_tb;
         $display("bursts of %0d at %.3f Hz", bursts, burst_hz);
         $display("burst_us = %.4f", burst_us);
         $display("average_current_ua = %.6f", average_ua);
+        $display("offsets below are the host's arithmetic on the model's offset parameters, not a residual of the circuit");
+        $display("offset_chop0_uv = %.4f", 1e6 * offset_sum[0] / offset_count[0]);
+        $display("offset_chop1_uv = %.4f", 1e6 * offset_sum[1] / offset_count[1]);
+        $display("chopped_offset_uv = %.4f", 1e6 * pair_sum / pairs);
         $finish;
     end
 

@@ -213,12 +213,59 @@ class ParameterTest(unittest.TestCase):
         self.assertEqual(parameters["wb_off_na"], 0.0)
         self.assertEqual(parameters["wb_error_g100"], -0.005)
 
+    def test_offset_doubled_onto_xa(self):
+        parameters = model_bench.model_parameters(self.blocks(), 1.8)
+        self.assertAlmostEqual(parameters["wb_xa_offset_v"], 2e-5, places=15)
+        self.assertNotIn("wb_xb_offset_v", parameters)
+
     def test_negative_figures_fail(self):
         for block, name in (("wake", "slew_up_b"), ("dc", "series_ohm"), ("output", "out_ohm")):
             blocks = self.blocks()
             blocks[block][name] = -1.0
             with self.assertRaisesRegex(BenchError, name):
                 model_bench.model_parameters(blocks, 1.8)
+
+
+class ChoppedOffsetTest(unittest.TestCase):
+
+    LOG = """bursts of 100 at 100.000 Hz
+burst_us = 29.5000
+average_current_ua = 1.096234
+offsets below are the host's arithmetic on the model's offset parameters, not a residual of the circuit
+offset_chop0_uv = {chop0}
+offset_chop1_uv = {chop1}
+chopped_offset_uv = 0.0000
+"""
+
+    def model(self, chop0, chop1):
+        return model_bench.read_figures(self.LOG.format(chop0=chop0, chop1=chop1),
+                                        model_bench.MODEL_FIGURES, "model run")
+
+    def test_known_offsets(self):
+        model = self.model("-12.3400", "12.3400")
+        self.assertEqual(model["chopped_offset_uv"], 0.0)
+        model_bench.check_offsets(model, -12.34e-6)
+
+    def test_sign_not_applied(self):
+        with self.assertRaisesRegex(BenchError, "offset_chop1_uv"):
+            model_bench.check_offsets(self.model("-12.3400", "-12.3400"), -12.34e-6)
+
+    def test_polarities_swapped(self):
+        with self.assertRaisesRegex(BenchError, "offset_chop0_uv"):
+            model_bench.check_offsets(self.model("12.3400", "-12.3400"), -12.34e-6)
+
+    def test_offset_halved(self):
+        with self.assertRaisesRegex(BenchError, "offset_chop0_uv"):
+            model_bench.check_offsets(self.model("-6.1700", "6.1700"), -12.34e-6)
+
+    def test_missing_chopped_figure(self):
+        text = self.LOG.format(chop0="1.0", chop1="-1.0").replace("chopped_offset_uv = 0.0000\n", "")
+        with self.assertRaisesRegex(BenchError, "no figure chopped_offset_uv"):
+            model_bench.read_figures(text, model_bench.MODEL_FIGURES, "model run")
+
+    def test_unpaired_offset_is_nan(self):
+        with self.assertRaisesRegex(BenchError, "offset_chop1_uv is nan"):
+            self.model("1.0", "nan")
 
 
 # ------------------------------------------------------------------------------
