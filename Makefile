@@ -50,7 +50,7 @@ SEQUENCER_CELLS   := $(SEQUENCER_KIT)/spice/sky130_fd_sc_hd.spice
 SEQUENCER_MODELS  := $(SEQUENCER_KIT)/verilog/primitives.v $(SEQUENCER_KIT)/verilog/sky130_fd_sc_hd.v
 SEQUENCER_RTL     := rtl/wb_sequencer.sv
 SEQUENCER_BUILD   := build/sequencer
-SEQUENCER_PORTS   := CLK EN GAIN BIASOK PULL PULL_N CONNECT CONNECT_N G100 G100_N READY
+SEQUENCER_PORTS   := CLK EN GAIN CHOP BIASOK PULL PULL_N CONNECT CONNECT_N G100 G100_N CHOPQ CHOPQ_N READY
 
 .PHONY: sequencer test-rtl test-gates test-sequencer clean-sequencer
 
@@ -216,6 +216,30 @@ crossings-table:
 gain-rc: layout
 	$(SIGNOFF) sim sweeps/gain_rc.toml gain --corner tt,ss,ff --samples 0 --out build/signoff/gain_rc
 
+# Every bench of the channel with CHOP = 1, at its rows' corners and samples.
+# CI holds the offset, gain and gain-100 wake-up rows at CHOP = 1; the rest are
+# recorded in doc/chopped_rows.md from this run.
+CHOP_BENCHES := gain swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready model
+CHOP_RUNS    := build/signoff/chop_rows
+
+.PHONY: chop-rows chopper-switch
+
+chop-rows: sequencer layout
+	$(SIGNOFF) sim $(CONFIG) $(CHOP_BENCHES) --at chop=1 --out $(CHOP_RUNS)
+	test -s $(CHOP_RUNS)/spec/table.md
+	{ echo "# Rows of the channel with CHOP = 1"; echo; \
+	  echo "Written by \`make chop-rows\` from \`$(CHOP_RUNS)/spec/table.md\`, the table of"; \
+	  echo "\`signoff sim $(CONFIG) $(CHOP_BENCHES) --at chop=1\`; do not edit it by hand."; \
+	  echo "The runs simulate the four extracted blocks. Each row is given at its own corners and samples."; echo; \
+	  cat $(CHOP_RUNS)/spec/table.md; } > doc/chopped_rows.md
+
+# on-resistance of one CH1 gate at ss over the input common-mode range
+chopper-switch:
+	mkdir -p build/chopper
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' sweeps/chopper_switch.sp > build/chopper/chopper_switch.sp
+	cd build/chopper && ngspice -b chopper_switch.sp > chopper_switch.log 2>&1
+	grep -E '^(vin|ch1_worst_ohm) ' build/chopper/chopper_switch.log
+
 # ------------------------------------------------------------------------------
 # Sequencer benches
 # ------------------------------------------------------------------------------
@@ -308,13 +332,22 @@ BURST_RATES := 10 30 100 300 1000
 .PHONY: model-bursts
 
 # average AVDD current against burst rate, the model with its tt parameters;
-# each rate runs 20 bursts at gain 100 and +5 mV
+# each rate runs 20 bursts at gain 100 and +5 mV with CHOP alternating, and
+# the offset that a host gets by averaging each pair is printed beside it
+MODEL_FIGURES := average_current_ua offset_chop0_uv offset_chop1_uv chopped_offset_uv
+
 model-bursts:
 	mkdir -p $(MODEL_BUILD)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s wb_model_tb -o $(MODEL_BUILD)/wb_model_tb.vvp \
 	    $(SEQUENCER_MODELS) -f $(SEQUENCER_MODEL_FILES) benches/model/wb_model_tb.sv
 	cd $(MODEL_BUILD) && for rate in $(BURST_RATES); do \
 	    vvp -n wb_model_tb.vvp +dir=. +burst_hz=$$rate +bursts=20 > bursts_$$rate.log || exit 1; \
-	    grep -q '^average_current_ua = ' bursts_$$rate.log || { echo "model-bursts: no figure at $$rate Hz"; exit 1; }; \
-	    echo "$$rate Hz: $$(grep '^average_current_ua = ' bursts_$$rate.log)"; \
+	    line="$$rate Hz:"; \
+	    for figure in $(MODEL_FIGURES); do \
+	        value=$$(grep "^$$figure = " bursts_$$rate.log) \
+	            || { echo "model-bursts: no $$figure at $$rate Hz"; exit 1; }; \
+	        line="$$line $$value,"; \
+	    done; \
+	    echo "$${line%,}"; \
 	done
+	@echo "the offsets are the host's arithmetic on the model's offset parameters, not a residual of the circuit"

@@ -6,7 +6,8 @@ wetbridge offset drift from -20 to 85 C
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
 
-.param vd = 0
+.param vd   = 0
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bridge
@@ -24,8 +25,8 @@ xbridge exc 0 inp inn wb_bridge d={vd/1.8}
 * Device, gain 100, pin released
 * ------------------------------------------------------------------------------
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=1
-xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=1 chop={chop}
+xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n chopq chopq_n
 + wb_channel
 xload out mid wb_load
 

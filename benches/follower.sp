@@ -7,6 +7,7 @@ wb_mdoa unity-gain follower, loaded as XA in the channel
 .include $ROOT/spice/wb_feedback.spice
 .include $ROOT/spice/wb_hold.spice
 .include $ROOT/benches/wb_fixture.spice
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and controls
@@ -19,7 +20,7 @@ rvcm   vcmsrc vcm 50
 vmid   mid    0 0.9
 
 * EN high, gain-10 range, pin released
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=0
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=0 chop={chop}
 
 xbias avdd 0 en nbias pcas pdn biasok wb_bias
 
@@ -29,7 +30,7 @@ xbias avdd 0 en nbias pcas pdn biasok wb_bias
 
 * P2 sees the gain-10 tap of a string held at 0.9 V at both ends
 xsource avdd 0 mid vcm fb g100 g100_n wb_feedback
-xdut avdd 0 mid mid fb out out_drive nbias pcas pdn en wb_mdoa
+xdut avdd 0 mid mid fb out out_drive nbias pcas pdn en chopq chopq_n wb_mdoa
 
 * Tian injection between the output and its N2 net
 vloop out out_drive 0 ac 0

@@ -5,11 +5,11 @@ wetbridge DC gain error at gain 10 and 100
 
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
-
 .param vd        = 0
 .param g100      = 0
 .param bridge_cm = 0.9
 .param vexc      = {2*bridge_cm}
+.param chop      = 0
 .csparam dvdd      = {dvdd}
 .csparam vdd       = {vdd}
 .csparam bridge_cm = {bridge_cm}
@@ -30,9 +30,9 @@ xbridge exc 0 inp inn wb_bridge d={vd/vexc}
 * ------------------------------------------------------------------------------
 
 vdvdd dvdd 0 {dvdd}
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100={g100}
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100={g100} chop={chop}
 
-xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n
+xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n chopq chopq_n
 + wb_channel
 xload out mid wb_load
 

@@ -4,6 +4,7 @@ wb_hold slope of OUT against IN with the series gate connected
 * ==============================================================================
 
 .include $ROOT/benches/wb_fixture.spice
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -19,7 +20,7 @@ vmid   mid    0 0.9
 * Controls, series gate connected and pull gate open
 * ------------------------------------------------------------------------------
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=0
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=0 chop={chop}
 
 * ------------------------------------------------------------------------------
 * Hold into the pin load

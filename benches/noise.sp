@@ -5,6 +5,7 @@ wetbridge input-referred noise from 0.1 Hz to 100 MHz, gain 100
 
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bridge
@@ -23,8 +24,8 @@ vdiff  inp bridge_p 0 ac 1
 * Device, gain 100, pin released
 * ------------------------------------------------------------------------------
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=1
-xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=1 chop={chop}
+xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n chopq chopq_n
 + wb_channel
 xload out mid wb_load
 
@@ -35,9 +36,16 @@ set wr_vecnames
 
 * The bridge arms are part of the input noise. One sweep over the whole band
 * serves the spot row and the sampled figures of scripts/noise_bands.py.
-noise v(out) vdiff dec 20 0.1 100meg
+* A summary at every point keeps each device's output noise in noise1.
+noise v(out) vdiff dec 20 0.1 100meg 1
 setplot noise1
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+
+* Extraction renames the op-amps' devices, so no vector can be named here. The
+* whole plot goes to one binary file (about 5 MB), and the script finds the
+* first stages through the netlist.
+set filetype=binary
+write noise_devices.raw
 
 * point 80 of 20 a decade from 0.1 Hz is 1 kHz, the frequency of the noise row
 let point = 80

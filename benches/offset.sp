@@ -6,7 +6,8 @@ wetbridge untrimmed input offset at gain 100
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
 
-.param vd = 0
+.param vd   = 0
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bridge
@@ -24,8 +25,8 @@ xbridge exc 0 inp inn wb_bridge d={vd/1.8}
 * Device, gain 100, pin released
 * ------------------------------------------------------------------------------
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=1
-xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=1 chop={chop}
+xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n chopq chopq_n
 + wb_channel
 xload out mid wb_load
 
@@ -36,23 +37,38 @@ set num_threads=1
 let outp = 0
 let outn = 0
 let gain = 0
+let offset = vector(2)
 
-* gain of this sample from +-5 mV
-alterparam vd = 5m
-reset
-op
-let outp = v(out)
-alterparam vd = -5m
-reset
-op
-let outn = v(out)
-let gain = (outp - outn)/10m
+* Both polarities run in this one run, so that they hold the same mismatch
+* draw and their mean is what a host's average of two bursts keeps.
+let level = 0
+while level < 2
+  alterparam chop = $&level
 
-* output at zero input against the VCM pin
-alterparam vd = 0
-reset
-op
-let offset = 1000*(v(out) - v(vcm))/gain
-echo "input_offset_mv = $&offset"
+  * gain of this sample from +-5 mV
+  alterparam vd = 5m
+  reset
+  op
+  let outp = v(out)
+  alterparam vd = -5m
+  reset
+  op
+  let outn = v(out)
+  let gain = (outp - outn)/10m
+
+  * output at zero input against the VCM pin
+  alterparam vd = 0
+  reset
+  op
+  let offset[level] = 1000*(v(out) - v(vcm))/gain
+  let level = level + 1
+end
+
+let offset0 = offset[0]
+let offset1 = offset[1]
+let chopped = 1000*(offset0 + offset1)/2
+echo "input_offset_mv = $&offset0"
+echo "input_offset_chop1_mv = $&offset1"
+echo "chopped_uv = $&chopped"
 .endc
 .end

@@ -20,6 +20,7 @@ wetbridge READY against OUT settling: negative input, range changes, supply ramp
 .param ten     = 2u
 .param ramped  = 0
 .param ready_case = 1
+.param chop    = 0
 .csparam dvdd       = {dvdd}
 .csparam ready_case = {ready_case}
 
@@ -49,6 +50,8 @@ ven   enx   0 pwl(0 0 {ten} 0 {ten+5n+ramped*10u} {dvdd})
 ren   enx   en 1k
 vgain gainx 0 pwl(0 {gstart*dvdd} {tchange+ten} {gstart*dvdd} {tchange+ten+5n} {gend*dvdd})
 rgain gainx gain 1k
+vchop chopx 0 {chop*dvdd}
+rchop chopx chop 1k
 vclk  clkx  0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk  clkx  clk 100
 
@@ -56,7 +59,7 @@ rclk  clkx  clk 100
 * Device, pin load and host input on READY
 * ------------------------------------------------------------------------------
 
-xdut avdd dvdd 0 inp inn vcm out en gain clk ready wetbridge
+xdut avdd dvdd 0 inp inn vcm out en gain chop clk ready wetbridge
 xload out mid wb_load
 xhost ready dvdd 0 wb_host_input
 

@@ -4,9 +4,9 @@ wetbridge loop stability, outer loop and XB follower
 * ==============================================================================
 
 .include $ROOT/benches/wb_fixture.spice
-
 .param g100 = 0
 .param held = 1
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference, bridge and pin load
@@ -38,13 +38,15 @@ rpull_n    pull_n_src pull_n    1k
 rconnect   con_src    connect   1k
 rconnect_n con_n_src  connect_n 1k
 
+xchop      dvdd       0         chopq chopq_n wb_chop chop={chop}
+
 * ------------------------------------------------------------------------------
 * Outer loop, wired as the channel
 * ------------------------------------------------------------------------------
 
 xbias avdd 0 en nbias pcas pdn biasok wb_bias
-xa avdd 0 inp inn vcm     yb ya nbias pcas pdn en wb_mdoa
-xb avdd 0 inn inp fb_gate yb yb nbias pcas pdn en wb_mdoa
+xa avdd 0 inp inn vcm     yb ya nbias pcas pdn en chopq chopq_n wb_mdoa
+xb avdd 0 inn inp fb_gate yb yb nbias pcas pdn en chopq chopq_n wb_mdoa
 xfeedback avdd 0 ya vcm fb g100 g100_n wb_feedback
 xhold     avdd 0 ya out vcm pull pull_n connect connect_n wb_hold
 xload out mid wb_load
@@ -72,9 +74,9 @@ xbias_inner avdd 0 en nbias_inner pcas_inner pdn_inner biasok_inner wb_bias
 xfeedback_inner avdd 0 top_inner vcm fb_inner g100_inner dvdd wb_feedback
 rg100_inner g100_inner 0 1k
 xb_inner avdd 0 inn inp fb_inner yb_inner yb_inner_drive nbias_inner pcas_inner
-+ pdn_inner en wb_mdoa
++ pdn_inner en chopq chopq_n wb_mdoa
 xa_load  avdd 0 vcm ya_load vcm yb_inner ya_load nbias_inner pcas_inner
-+ pdn_inner en wb_mdoa
++ pdn_inner en chopq chopq_n wb_mdoa
 
 * Tian injection between the output of XB and its N2 net
 vinner  yb_inner yb_inner_drive 0 ac 0

@@ -3,7 +3,10 @@ wetbridge reference start-up from EN and from a supply ramp
 * startup.sp: reference current after EN and after a supply ramp
 * ==============================================================================
 
+.include $ROOT/benches/wb_fixture.spice
+
 .param ten   = 2u
+.param chop  = 0
 .param tramp = 2u
 .param tstop = 30u
 .csparam ten   = {ten}
@@ -21,9 +24,10 @@ vbias_en bias_en  0 {vdd}
 ven      enx      0 pwl(0 0 {ten} 0 {ten+5n} {dvdd})
 ren      enx en_a 1k
 xbias_en bias_en 0 en_a nbias_a pcas_a pdn_a biasok_a wb_bias
-xload_a1 steady 0 mid_a mid_a mid_a out_a1 out_a1 nbias_a pcas_a pdn_a en_a wb_mdoa
-xload_a2 steady 0 mid_a mid_a mid_a out_a2 out_a2 nbias_a pcas_a pdn_a en_a wb_mdoa
+xload_a1 steady 0 mid_a mid_a mid_a out_a1 out_a1 nbias_a pcas_a pdn_a en_a chopq_a chopq_n_a wb_mdoa
+xload_a2 steady 0 mid_a mid_a mid_a out_a2 out_a2 nbias_a pcas_a pdn_a en_a chopq_a chopq_n_a wb_mdoa
 vmid_a   mid_a 0 0.9
+xchop_a  steady 0 chopq_a chopq_n_a wb_chop chop={chop}
 
 * ------------------------------------------------------------------------------
 * Supply ramp of 10 us with EN tied high
@@ -34,9 +38,10 @@ vdramp   dramp    0 pwl(0 0 {tramp} 0 {tramp+10u} {dvdd})
 vbias_rp bias_rp  0 pwl(0 0 {tramp} 0 {tramp+10u} {vdd})
 ren_b    dramp en_b 1k
 xbias_rp bias_rp 0 en_b nbias_b pcas_b pdn_b biasok_b wb_bias
-xload_b1 ramp 0 mid_b mid_b mid_b out_b1 out_b1 nbias_b pcas_b pdn_b en_b wb_mdoa
-xload_b2 ramp 0 mid_b mid_b mid_b out_b2 out_b2 nbias_b pcas_b pdn_b en_b wb_mdoa
+xload_b1 ramp 0 mid_b mid_b mid_b out_b1 out_b1 nbias_b pcas_b pdn_b en_b chopq_b chopq_n_b wb_mdoa
+xload_b2 ramp 0 mid_b mid_b mid_b out_b2 out_b2 nbias_b pcas_b pdn_b en_b chopq_b chopq_n_b wb_mdoa
 vmid_b   mid_b 0 0.9
+xchop_b  dramp 0 chopq_b chopq_n_b wb_chop chop={chop}
 
 .control
 set num_threads=1

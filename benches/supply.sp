@@ -7,6 +7,7 @@ wetbridge supply currents, active and powered down
 .include $ROOT/spice/wetbridge.spice
 .include $ROOT/build/sequencer/wb_sequencer.spice
 .include $ROOT/benches/wb_fixture.spice
+.param chop = 0
 
 * KLU, the sparse solver, cut a whole-IP transient by 18 % with the same
 * figures (wakeup at tt: 221 s against 270 s of CPU); .noise must not use it
@@ -43,6 +44,8 @@ ven   enx   0 pwl(0 0 {ten} 0 {ten+5n} {dvdd} {toff} {dvdd} {toff+5n} 0)
 ren   enx   en 1k
 vgain gainx 0 {dvdd}
 rgain gainx gain 1k
+vchop chopx 0 {chop*dvdd}
+rchop chopx chop 1k
 vclk  clkx  0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u 53)
 rclk  clkx  clk 100
 
@@ -50,7 +53,7 @@ rclk  clkx  clk 100
 * Device, pin load and host input on READY
 * ------------------------------------------------------------------------------
 
-xdut avdd dvdd 0 inp inn vcm out en gain clk ready wetbridge
+xdut avdd dvdd 0 inp inn vcm out en gain chop clk ready wetbridge
 xload out mid wb_load
 xhost ready dvdd 0 wb_host_input
 

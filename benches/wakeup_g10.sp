@@ -4,6 +4,7 @@ wetbridge wake-up from EN, gain 10, +5 mV
 * ==============================================================================
 
 .param g100  = 0
+.param chop  = 0
 * the run ends about 6.5 us after READY (near 9.5 us), so that the final
 * value of OUT is taken from 2.5 us after READY on
 .param tstop = 16u

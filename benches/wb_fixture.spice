@@ -28,7 +28,8 @@ rload OUT MID 100k
 * ------------------------------------------------------------------------------
 
 * stands in for the sequencer in benches without it; g100 selects the range
-.subckt wb_controls DVDD VSS EN PULL PULL_N CONNECT CONNECT_N G100 G100_N g100=0
+.subckt wb_controls DVDD VSS EN PULL PULL_N CONNECT CONNECT_N G100 G100_N CHOPQ CHOPQ_N
++ g100=0 chop=0
 ren        DVDD EN 1k
 rpull      PULL VSS 1k
 rpull_n    DVDD PULL_N 1k
@@ -36,7 +37,20 @@ rconnect   DVDD CONNECT 1k
 rconnect_n CONNECT_N VSS 1k
 vg100      G100   VSS {g100*dvdd}
 vg100_n    G100_N VSS {(1-g100)*dvdd}
+xchop      DVDD VSS CHOPQ CHOPQ_N wb_chop chop={chop}
 .ends wb_controls
+
+* ------------------------------------------------------------------------------
+* Static chopper polarity
+* ------------------------------------------------------------------------------
+
+* stands in for the sequencer's latch; chop=1 exchanges both input stages
+.subckt wb_chop DVDD VSS CHOPQ CHOPQ_N chop=0
+echopq   CHOPQ_X   VSS DVDD VSS {chop}
+echopq_n CHOPQ_N_X VSS DVDD VSS {1-chop}
+rchopq   CHOPQ_X   CHOPQ   1k
+rchopq_n CHOPQ_N_X CHOPQ_N 1k
+.ends wb_chop
 
 * ------------------------------------------------------------------------------
 * Host logic input

@@ -47,6 +47,8 @@ ven   enx   0 pwl(0 0 {ten} 0 {ten+5n} {dvdd})
 ren   enx   en 1k
 vgain gainx 0 {g100*dvdd}
 rgain gainx gain 1k
+vchop chopx 0 {chop*dvdd}
+rchop chopx chop 1k
 vclk  clkx  0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk  clkx  clk 100
 
@@ -54,7 +56,7 @@ rclk  clkx  clk 100
 * Device, pin load and host input on READY
 * ------------------------------------------------------------------------------
 
-xdut avdd dvdd 0 inp inn vcm out en gain clk ready wetbridge
+xdut avdd dvdd 0 inp inn vcm out en gain chop clk ready wetbridge
 xload out mid wb_load
 xhost ready dvdd 0 wb_host_input
 

@@ -5,6 +5,7 @@ wetbridge input-referred noise density for the datasheet, gain 100
 
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bridge
@@ -23,8 +24,8 @@ vdiff  inp bridge_p 0 ac 1
 * Device, gain 100, pin released
 * ------------------------------------------------------------------------------
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100=1
-xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100=1 chop={chop}
+xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n chopq chopq_n
 + wb_channel
 xload out mid wb_load
 

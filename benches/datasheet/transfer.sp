@@ -5,8 +5,8 @@ wetbridge DC transfer for the datasheet, gain 10 and 100
 
 .include $ROOT/spice/wb_channel.spice
 .include $ROOT/benches/wb_fixture.spice
-
 .param g100 = 0
+.param chop = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and bridge
@@ -27,8 +27,8 @@ vsweep inp bridge_p 0
 * Device, pin released
 * ------------------------------------------------------------------------------
 
-xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n wb_controls g100={g100}
-xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n
+xcontrols dvdd 0 en pull pull_n connect connect_n g100 g100_n chopq chopq_n wb_controls g100={g100} chop={chop}
+xdut avdd 0 inp inn vcm out en biasok pull pull_n connect connect_n g100 g100_n chopq chopq_n
 + wb_channel
 xload out mid wb_load
 

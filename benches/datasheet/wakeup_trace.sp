@@ -5,6 +5,7 @@ wetbridge wake-up trace for the datasheet, gain 100, +5 mV
 
 .param g100  = 1
 .param tstop = 37u
+.param chop  = 0
 
 * the shared body saves only its own vectors, so EN is added before its run
 .control
