@@ -268,6 +268,25 @@ combined models, or from ``signoff sim`` on the named bench.
   op-amps (2.49 us). ``signoff/wb_bias.toml`` lists the drawn op-amp as well,
   so the block's row sees the load that the channel gives it.
 
+1.11 Chopped mode
+-----------------
+
+- CH1 was first sized with each NMOS body on VSS and each PMOS body on AVDD.
+  At ss, 1.71 V and -20 C both halves then have a body effect that leaves
+  the gate nearly off in the middle of the input range: the sizes of
+  ``xch1_gp1_p1n`` and ``xch1_gp1_p1p`` gave 4.06 kOhm at 0.95 V (a copy of
+  ``sweeps/chopper_switch.sp`` with the bodies on the rails, not
+  committed), eight times the 500 Ohm that the inner loop allows. Each CH1
+  switch now sits in a well tied to the input device's gate that it feeds,
+  so its threshold does not rise with the input, and ``make
+  chopper-switch`` gives 86.8, 124, 194, 305 and 383 Ohm at 0.80, 0.85,
+  0.90, 0.95 and 1.00 V.
+- The real-number model first took the channel's measured input offset as
+  XA's offset parameter. The channel's input offset is (E_A - E_B) / 2, so
+  the model carried half the offset that it was given. ``scripts/model_bench.py``
+  now sets XA's parameter to twice the measured offset, and checks that the
+  model's bursts at CHOP = 0 and 1 give the measured offset with each sign.
+
 2 Recorded attempts at missed rows
 ==================================
 

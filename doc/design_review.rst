@@ -311,19 +311,28 @@ The findings and their cover are listed in the following table.
      - serious
      - CHOPQ from a latch transparent while EN is low, with no synchroniser
        and no restart.
-     - Covered by the chopped mode, which is not yet built.
+     - The sequencer bench (``sequencer`` row) changes CHOP four times in
+       each burst while EN is high and fails on any move of an output, and
+       checks that CHOPQ follows CHOP while EN is low; the reset test drives
+       CHOP and fails on any unknown output. In a scratch copy with the
+       latch made transparent while EN is high (not a product switch),
+       ``make sequencer-bench`` reported 119 failures.
    * - P9
      - Every row at both CHOP levels would take CI to about 1,770 s of its
        1,800 s aim.
      - serious
      - CI runs the offset at both levels, the gain rows and the gain-100
        wake-up at ss with CHOP high, and a make target the rest.
-     - Covered by the chopped mode, which is not yet built.
+     - The project rows ``offset_chop1``, ``offset_chopped``,
+       ``gain_error_g10_chop1``, ``gain_error_g100_chop1``, ``wakeup_chop1``
+       and ``ready_settled_g100_chop1`` in CI; ``make chop-rows`` for the
+       rest (doc/chopped_rows.md). The CI time is in the README.
    * - P10
      - A chopped noise goal of 0.3 uV rms from 0.1 to 10 Hz counted only the
        chopped 1/f part and left out about 4 uV that sampling folds into the
        band.
      - serious
      - Both modes report the band with the folded share.
-     - ``noise_lf`` now; ``noise_lf_chopped_uv`` comes with the chopped mode,
-       which is not yet built.
+     - ``noise_lf`` and ``noise_lf_chopped`` of the same ``noise`` run, and
+       the datasheet's chopped-mode section, which sets the two side by
+       side.

@@ -10,14 +10,15 @@ The signal path and the controls are drawn below.
 
 ```
  EN ──► wb_bias ──NBIAS, PCAS, PDN──► XA, XB
-                └─BIASOK──────────────────────► wb_sequencer ◄── CLK, EN, GAIN
+                └─BIASOK──────────────────────► wb_sequencer ◄── CLK, EN, GAIN, CHOP
+ XA, XB ◄── CHOPQ, CHOPQ_N (latched while EN is low) ──┤
  INP, INN ──► XA.P1/N1 and XB.N1/P1                   │
  XA.YA ──► wb_feedback (50 units, taps 1 and 10) ──FB──► XB.P2
  XB.YB ──► XB.N2 and XA.N2                            │ PULL, CONNECT, G100
  XA.YA ──► wb_hold (series gate, pull to VCM) ──► OUT ◄┘ READY ──►
 ```
 
-With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd + E_A - E_B) / beta, where E_A and E_B are the input-referred errors of the two cells.
+With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd ± (E_A - E_B)) / beta, where E_A and E_B are the input-referred random errors of the two cells and the sign is that of the chopper polarity CHOP taken when EN rose. Three choppers in each op-amp (at the gates of both input pairs, at their drains and at the mirror's drains) change the sign of each cell's random error while the signal keeps its sign, so a host that alternates CHOP between bursts and averages each pair of samples removes the input stages' offset, drift and low-frequency 1/f noise (the datasheet's chopped-mode section).
 
 ## 2 Results
 
@@ -156,6 +157,7 @@ The pins of the top cell `wetbridge` are listed in the following table.
 | GAIN  | input     | 0 = gain 10, 1 = gain 100, asynchronous |
 | CLK   | input     | 1 MHz |
 | READY | output    | 1 = OUT is settled within 0.1 % |
+| CHOP  | input     | Polarity of both input stages for the next burst, taken when EN rises and ignored while EN is high |
 
 ## 4 Use
 
@@ -181,18 +183,20 @@ Other targets serve the design and are not part of CI.
 | `make results-table` | Rewrites the results table of this README from `build/signoff/schematic` and `build/signoff/wetbridge` |
 | `make sequencer-bench` | The self-checking testbench of the sequencer around the model and the reset test, printing failures and reset_unknowns |
 | `make flow`         | The sequencer through the stock OpenROAD flow into `build/flow` (section 4.2) |
-| `make model-bursts` | Average AVDD current of the model, with its tt parameters, at burst rates from 10 Hz to 1 kHz |
+| `make model-bursts` | Average AVDD current of the model, with its tt parameters, at burst rates from 10 Hz to 1 kHz, and the offset that a host gets by averaging bursts of alternate CHOP |
+| `make chop-rows`    | The channel's benches that CI runs only at CHOP = 0 (swing, CMRR, noise, stability, drift, both wake-ups, supply, start-up, ready and the model), run at CHOP = 1 on the four extracted blocks, with their table written to `doc/chopped_rows.md` |
+| `make chopper-switch` | On-resistance of one CH1 gate at ss, 1.71 V and -20 C over inputs of 0.8 to 1.0 V (`sweeps/chopper_switch.sp`) |
 | `make datasheet`    | Runs the curves of `sweeps/datasheet.toml` at tt and writes the PNG files of `doc/` |
 
-`signoff sim signoff/wetbridge.toml BENCH --corner tt` runs one bench at one corner while designing. The benches are plain ngspice decks in `benches/` and are listed in the following table.
+`signoff sim signoff/wetbridge.toml BENCH --corner tt` runs one bench at one corner while designing. The benches are plain ngspice decks in `benches/` and are listed in the following table. Each deck of the channel takes the parameter `chop`, the level of CHOP when EN rises (0 unless set), so `--at chop=1` runs it with both input stages turned over.
 
 | Bench      | Analysis | Figures |
 |------------|----------|---------|
 | gain       | operating points at +-5 mV in both ranges with the bridge at VCM, again with the bridge's common mode at AVDD/2 (ratiometric), and the hold gate alone; `bridge_cm` moves the common mode | error_g10_pct, error_g100_pct, error_ratio_g10_pct, error_ratio_g100_pct, hold_ohm_085, hold_ohm_095, hold_ohm_110 |
-| offset     | operating points at zero and +-5 mV, gain 100, 30 mismatch samples | input_offset_mv |
+| offset     | operating points at zero and +-5 mV, gain 100, at CHOP = 0 and again at CHOP = 1 in the same run, so both hold one mismatch draw, 30 mismatch samples | input_offset_mv, input_offset_chop1_mv, chopped_uv (the mean of the two) |
 | swing      | DC sweep of the input from -7.8 to 7.8 mV at gain 100, 1.71 V | out_high_v, out_low_v |
 | cmrr       | AC at 1 kHz, gain 10, common mode on both bridge ends, 30 samples | cmrr_db |
-| noise      | .noise from 0.1 Hz to 100 MHz at 20 points a decade, gain 100, bridge arms included; `scripts/noise_bands.py` integrates the spectrum that the deck writes | input_nv_per_rthz (at 1 kHz), sample_uv, lf_uv |
+| noise      | .noise from 0.1 Hz to 100 MHz at 20 points a decade, gain 100, bridge arms included; `scripts/noise_bands.py` integrates the spectrum that the deck writes and the per-device noise of the same run | input_nv_per_rthz (at 1 kHz), sample_uv, lf_uv, lf_chopped_uv |
 | drift      | offset at -20 and 85 C, 30 samples | offset_drift_uv_per_c |
 | stability  | loop gain by Tian's method, outer loop in both ranges held and released, XB alone as a follower | pm_outer_deg, pm_inner_deg |
 | wakeup     | whole IP with the sequencer's transistors and a kit inverter on READY, gain 100, +5 mV | settle_us, ready_error_pct, ready_margin_us, overshoot_v, overshoot_pct, release_us, ya_settle_us, pin_settle_us |
@@ -208,7 +212,7 @@ Other targets serve the design and are not part of CI.
 | hold       | (`signoff/wb_hold.toml`) DC sweep of IN from 0.25 to 1.55 V in 10 mV steps into the pin load, series gate connected | error_pct, hold_ohm_085, hold_ohm_095, hold_ohm_110 |
 | startup    | (`signoff/wb_bias.toml`) the same deck as the channel's, with the reference drawn and loaded by the drawn op-amps | enable_us, ramp_us |
 
-sample_uv is the noise that one sample of OUT holds, referred to the input: the output noise integrated from 0.1 Hz to 100 MHz, over the gain at 10 Hz. lf_uv is the input noise from 0.1 to 10 Hz of samples taken at 100 bursts a second: the spectrum in that band plus every image of the band at multiples of 100 Hz, which the sampling folds into it. Both are estimates from .noise, because ngspice's devices make no noise in a transient.
+sample_uv is the noise that one sample of OUT holds, referred to the input: the output noise integrated from 0.1 Hz to 100 MHz, over the gain at 10 Hz. lf_uv is the input noise from 0.1 to 10 Hz of samples taken at 100 bursts a second: the spectrum in that band plus every image of the band at multiples of 100 Hz, which the sampling folds into it. lf_chopped_uv is the same band for the host's average of two bursts 10 ms apart with CHOP alternating, one average a pair: the first-stage devices of both op-amps (the pairs and the mirror, found in the per-device noise of the same run) are weighted by sin²(pi f T) and every other source by cos²(pi f T), and the images of the band at multiples of 50 Hz are folded in. The three are estimates from .noise, because ngspice's devices make no noise in a transient.
 
 Settling is the last exit of OUT from a band of 0.1 % of its step from VCM to its final value, counted from EN; it is written once in `benches/wb_settling.ctl` and included by the decks. ready_margin_us is the time from that exit to the rise of READY, so a negative margin means READY rose on an unsettled output. overshoot_v is the peak of OUT beyond its final value after CONNECT. release_us, ya_settle_us and pin_settle_us are the times from which the sequencer's counts are set: the reset released after EN, YA inside 0.1 % of its value in the last microsecond before PULL falls, and OUT inside 0.1 % after CONNECT. The rows ready_settled, ready_settled_g100, ready_settled_g10 and ready_settled_g10_hot of `signoff/wetbridge.toml` hold every margin at zero or more.
 

@@ -23,6 +23,7 @@ The pins of the top cell `wetbridge` are listed in the following table.
 | GAIN  | input     | 0 = gain 10, 1 = gain 100, asynchronous |
 | CLK   | input     | 1 MHz |
 | READY | output    | 1 = OUT is settled within 0.1 % |
+| CHOP  | input     | Polarity of both input stages for the next burst, taken when EN rises and ignored while EN is high |
 
 ## 3 Block diagram
 
@@ -30,7 +31,8 @@ The signal path and the controls are drawn below. With vd = INP - INN and beta =
 
 ```
  EN ──► wb_bias ──NBIAS, PCAS, PDN──► XA, XB
-                └─BIASOK──────────────────────► wb_sequencer ◄── CLK, EN, GAIN
+                └─BIASOK──────────────────────► wb_sequencer ◄── CLK, EN, GAIN, CHOP
+ XA, XB ◄── CHOPQ, CHOPQ_N (latched while EN is low) ──┤
  INP, INN ──► XA.P1/N1 and XB.N1/P1                   │
  XA.YA ──► wb_feedback (50 units, taps 1 and 10) ──FB──► XB.P2
  XB.YB ──► XB.N2 and XA.N2                            │ PULL, CONNECT, G100
