@@ -286,6 +286,42 @@ combined models, or from ``signoff sim`` on the named bench.
   the model carried half the offset that it was given. ``scripts/model_bench.py``
   now sets XA's parameter to twice the measured offset, and checks that the
   model's bursts at CHOP = 0 and 1 give the measured offset with each sign.
+- The wells of CH1 that are tied to the gate nets (item 1) make a junction
+  across every switch that is off. For pair 2 these junctions join P2's net
+  (VCM in XA, the tap FB in XB) to YB, which is N2 of both op-amps. In
+  power-down YB therefore rests near VCM instead of near VSS, and when the
+  output stages turn on the junctions clamp YB's dip at about 0.3 V. With all
+  four blocks extracted, ``signoff run signoff/wetbridge.toml`` then gave a
+  model error of -25.35 % at ff (-11.40 % at tt, +3.29 % at ss) against the
+  15 % of the specification: at gain 10 the transistors' YA settles 3.39 us
+  after EN and the model's 2.53 us. Written out at ff (a copy of the model
+  bench's gain-10 deck, not committed), the transistors' YA still lies
+  0.32 mV above its final value 2.8 us after EN and decays with a time
+  constant of about 0.3 us, six times the 50 uV band of a 50 mV step. NBIAS,
+  the tail strings and the pair sources of both op-amps carry the same slow
+  decay (0.3 us), which is the settling of the reference and its loads after
+  EN; the model has no such settling. In copies of the schematic op-amp,
+  putting the bodies of pair 2's eight CH1 switches on the rails removed the
+  tail (YA at gain 10 and ff 3.08 us against 3.37 us), while the same change
+  on pair 1 alone, on the switches that touch N2 alone, on the PMOS or the
+  NMOS of pair 2 alone, or with pair 2's bodies on P2 left it. The row is
+  not met; the attempts are in section 2, and the row stands in
+  ``signoff/pending``.
+- The chopper switches are 104 of the 226 devices of each extracted op-amp,
+  because every finger of a kit-drawn switch is a device of its own. Every
+  bench of the channel simulates both op-amps extracted, so the channel's
+  rows took 1971 s in the same run (1094 s in the CI run before the
+  choppers), and the DC sweep of the ``swing`` bench alone 576 to 640 s a
+  corner. CI no longer fits the 30 minutes that it is aimed at; the time
+  stands in ``signoff/pending``.
+- Two figures of the extracted channel moved with the choppers although
+  their rows hold. The reference's start-up on two op-amp loads
+  (``startup``) fell from 2.44, 3.15 and 1.67 us to 1.38, 1.77 and 0.16 us
+  at tt, ss and ff: the loads' followers now rest near 0.9 V in power-down
+  through the same junctions, so their outputs no longer swing up from VSS
+  while the reference starts, which was read from the deck and not
+  simulated apart. The powered-down AVDD current at ff and 85 C rose from
+  11.5 nA to 36.7 nA (limit 200 nA); its cause was not traced.
 
 2 Recorded attempts at missed rows
 ==================================
@@ -322,6 +358,31 @@ Each attempt at a missed row is listed with the run that measured it.
   eight units of w=46 l=0.9, which fit the room that the isolated wells
   leave (section 1.6) and keep about 20 uA at tt; on the extracted op-amp
   the worst samples are given in the README's results table.
+
+- ``model_wakeup`` (the model's wake-up against the transistors, within
+  15 %), missed since the choppers (section 1.11). Attempt 1, CH1 as drawn,
+  each switch in a well tied to the gate net that it feeds: ``signoff run
+  signoff/wetbridge.toml`` on the four extracted blocks gave -11.40 % at tt,
+  +3.29 % at ss and -25.35 % at ff, the worst at each corner being YA at
+  gain 10; the schematic (``signoff sim signoff/wetbridge.toml model
+  --corner tt,ff --schematic``) gave -13.44 % and -30.38 %. Attempt 2, in a
+  copy of the schematic op-amp, the bodies of pair 2's CH1 switches on VSS
+  and AVDD: the same command gave -7.27 % at ff, but +39.33 % at tt, where
+  the transistors' YA at gain 100 settled at 9.49 us against the model's
+  13.22 us; these switches are also 4.06 kOhm at 0.95 V and ss (section
+  1.11), eight times the budget. Attempt 3, in a copy, all sixteen CH1
+  switches as low-threshold devices (``nfet_01v8_lvt`` w=40 l=0.15 and
+  ``pfet_01v8_lvt`` w=60 l=0.35) with their bodies on VSS and AVDD, which a
+  copy of ``sweeps/chopper_switch.sp`` gave 81 to 221 Ohm from 0.80 to
+  1.00 V at ss: ``signoff sim signoff/wetbridge.toml model --corner
+  tt,ss,ff --schematic`` gave +59.63 %, +3.94 % and -7.90 %. The gain-10 YA
+  now agrees at every corner, but at tt the transistors' YA at gain 100
+  slews to within 11 mV of its final value 3 us after EN and settles at
+  8.28 us, while the model (13.20 us) and the channel as drawn (14.80 us)
+  are still about 360 mV short 3 us after EN and settle with the outer
+  loop's time constant of about 1.7 us. None of the three is met, the
+  drawn op-amp keeps attempt 1, and the row stands in ``signoff/pending``
+  with its best figure, -25.35 % at ff.
 
 3 Departures from the plan
 ==========================
@@ -375,3 +436,71 @@ Each attempt at a missed row is listed with the run that measured it.
   script's region table that exchanges the taps of the whole NMOS row, planted
   in the netlist and the script together. The gain-10 tap fault is planted
   the same way (design review P7).
+
+4 Errors that the choppers do not exchange
+==========================================
+
+The choppers change the sign of the random errors of both input pairs and of
+the mirror; what they do not exchange stays in a host's average of two bursts
+with CHOP alternating. That remainder is the cascodes' mismatch, seen through
+the mirror's output conductance, the second stage's, divided by the first
+stage's gain, and the switches' own, and the plan budgets it at 10 uV
+together: the worst of 30 mismatch samples of ``offset.chopped_uv`` at each
+corner, against the project row's 50 uV. Before the choppers were drawn, a
+copy of the schematic with the choppers as ideal 1 Ohm switches gave a worst
+of 5.9, 7.2 and 5.0 uV and a sigma of 2.9, 3.5 and 2.5 uV at tt, ss and ff.
+
+The runs of the drawn choppers give the figures in the following table, read
+from each sample's log of the ``offset`` bench (30 samples a corner, gain
+100).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Range of the average
+     - Mean
+     - Sigma
+   * - ``signoff run signoff/wetbridge.toml``, four blocks extracted
+     - tt
+     - -4.63 to +6.18 uV
+     - +0.63 uV
+     - 2.59 uV
+   * -
+     - ss
+     - -5.72 to +7.51 uV
+     - +0.73 uV
+     - 3.17 uV
+   * -
+     - ff
+     - -4.30 to +5.49 uV
+     - +0.57 uV
+     - 2.27 uV
+   * - ``signoff sim signoff/wetbridge.toml ... --schematic``
+     - tt
+     - -6.65 to +9.64 uV
+     - -0.00 uV
+     - 2.85 uV
+   * -
+     - ss
+     - -8.19 to +12.07 uV
+     - -0.10 uV
+     - 3.57 uV
+   * -
+     - ff
+     - -5.64 to +8.23 uV
+     - +0.09 uV
+     - 2.44 uV
+
+The sigma with the real switches is that of the ideal ones within 0.1 uV, so
+the switches add no share that these runs can tell apart, and the remainder
+is the cascodes' and the second stage's. On the extracted netlist the budget
+holds at every corner, worst 7.51 uV at ss (sample 19). On the schematic one
+sample misses it: sample 10 at ss gives 12.07 uV, 3.4 sigma from the mean,
+while the next worst at ss is 7.53 uV. The two netlists draw their samples
+apart, so the budget of 10 uV is about 2.8 sigma at ss and the worst of 30
+samples falls on either side of it from one draw to the next; the project
+row's 50 uV is 14 sigma. The extracted mean of about +0.6 uV at every corner,
+against zero on the schematic, is a systematic error of the drawn wiring that
+the choppers do not exchange; it was not traced to a net.

@@ -13,7 +13,7 @@ module wb_bias_model (
     // EN to BIASOK, and EN to NBIAS at 90 % of final (tt figures of the
     // model bench)
     real biasok_us = 0.17;
-    real biased_us = 1.83;
+    real biased_us = 1.73;
 
     initial begin
         void'($value$plusargs("wb_biasok_us=%f", biasok_us));

@@ -29,8 +29,8 @@ module wb_channel_model (
     // (signoff sim signoff/wetbridge.toml model --corner tt); the bench
     // passes the figures of the corner under test as plusargs.
     real step_ns   = 2.0;
-    real out_ohm   = 834.4;
-    real off_na    = 6.19;
+    real out_ohm   = 843.7;
+    real off_na    = 28.97;
     real waking_ua = 368.6;
     real active_ua = 373.6;
 
@@ -83,13 +83,13 @@ module wb_channel_model (
     // tt figures of the model bench
     wb_mdoa_model #(
         .NAME      ("xa"),
-        .GBW_MHZ   (4.33),
-        .P2_MHZ    (7.65),
+        .GBW_MHZ   (4.32),
+        .P2_MHZ    (7.38),
         .SLEW_UP   (2.32),
-        .SLEW_DOWN (2.85),
-        .START_V   (0.021),
-        .LAG_US    (0.44),
-        .OFFSET_V  (17.8e-9)
+        .SLEW_DOWN (2.06),
+        .START_V   (0.153),
+        .LAG_US    (0.53),
+        .OFFSET_V  (17.5e-9)
     ) xa (
         .STEP    (step),
         .STEP_NS (step_ns),
@@ -106,11 +106,11 @@ module wb_channel_model (
     wb_mdoa_model #(
         .NAME      ("xb"),
         .GBW_MHZ   (4.44),
-        .P2_MHZ    (10.61),
-        .SLEW_UP   (2.35),
-        .SLEW_DOWN (3.76),
-        .START_V   (0.001),
-        .LAG_US    (0.34)
+        .P2_MHZ    (9.69),
+        .SLEW_UP   (2.34),
+        .SLEW_DOWN (2.19),
+        .START_V   (0.182),
+        .LAG_US    (0.50)
     ) xb (
         .STEP    (step),
         .STEP_NS (step_ns),

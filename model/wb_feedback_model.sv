@@ -16,7 +16,7 @@ module wb_feedback_model (
 );
 
     real error_g10  = -0.0002;    // fractions, tt figures of the model bench
-    real error_g100 = -0.0054;
+    real error_g100 = -0.0053;
 
     initial begin
         void'($value$plusargs("wb_error_g10=%f", error_g10));

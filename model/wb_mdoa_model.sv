@@ -10,12 +10,12 @@
 // own error.
 module wb_mdoa_model #(
     parameter string NAME         = "xa",
-    parameter real   GBW_MHZ      = 4.33,
-    parameter real   P2_MHZ       = 7.65,
+    parameter real   GBW_MHZ      = 4.32,
+    parameter real   P2_MHZ       = 7.38,
     parameter real   SLEW_UP      = 2.32,    // V/us
-    parameter real   SLEW_DOWN    = 2.85,    // V/us
-    parameter real   START_V      = 0.021,
-    parameter real   LAG_US       = 0.44,
+    parameter real   SLEW_DOWN    = 2.06,    // V/us
+    parameter real   START_V      = 0.153,
+    parameter real   LAG_US       = 0.53,
     parameter real   OFFSET_V     = 0.0
 ) (
     input  logic STEP,

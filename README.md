@@ -32,46 +32,54 @@ Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R an
 <!-- results table: begin, written by scripts/results_table.py -->
 | Row | Figure | Limit | View | tt, schematic | tt, extracted | change | worst, schematic | worst, extracted | change |
 |-----|--------|-------|------|---------------|---------------|--------|------------------|------------------|--------|
-| function_typ | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6601 (tt) | -0.6625 (tt) | -0.00238 | -0.6601 (tt) | -0.6625 (tt) | -0.00238 |
-| function | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6601 (tt) | -0.6625 (tt) | -0.00238 | -0.7989 (ss) | -0.8005 (ss) | -0.0016 |
-| gain_error_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.02142 (tt) | -0.02069 (tt) | +0.000725 | -0.1733 (ss) | -0.1716 (ss) | +0.0017 |
-| gain_error_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -0.5369 (tt) | -0.5354 (tt) | +0.00157 | -0.6622 (ss) | -0.6585 (ss) | +0.00368 |
-| offset | offset.input_offset_mv | -1.5 to 1.5 mV | extracted | -0.7078 (tt sample 6) | 0.7696 (tt sample 28) | margin -0.0619 | -0.715 (ss sample 6) | 0.773 (ss sample 28) | margin -0.058 |
-| swing_high | swing.out_high_v | 1.55 V or more | extracted | 1.58 (tt vdd=1.71) | 1.58 (tt vdd=1.71) | +2e-05 | 1.565 (ff vdd=1.71) | 1.566 (ff vdd=1.71) | +2e-05 |
-| swing_low | swing.out_low_v | 0.25 V or less | extracted | 0.1852 (tt vdd=1.71) | 0.1852 (tt vdd=1.71) | -2.5e-05 | 0.2198 (ff vdd=1.71) | 0.2198 (ff vdd=1.71) | -2.4e-05 |
-| cmrr | cmrr.cmrr_db | 66 dB or more | extracted | 97.69 (tt sample 27) | 101.7 (tt sample 20) | margin +4.02 | 96.63 (ss sample 10) | 95.17 (ss sample 21) | margin -1.46 |
-| wakeup | wakeup.settle_us | 40 us or less | extracted | 26.27 (tt) | 26.38 (tt) | +0.109 | 26.72 (ss) | 26.9 (ss) | +0.172 |
-| noise | noise.input_nv_per_rthz | 80 nV/rtHz or less | extracted | 56.59 (tt) | 56.62 (tt) | +0.0295 | 60.04 (ff) | 60.03 (ff) | -0.0086 |
-| supply_active | supply.active_ua | 450 uA or less | extracted | 373 (tt) | 373.6 (tt) | +0.606 | 373 (tt) | 373.6 (tt) | +0.606 |
-| supply_off | supply.off_na | 200 nA or less | extracted | - | - | - | 10.91 (ff) | 11.55 (ff) | +0.638 |
-| sequencer_leakage | supply.sequencer_leak_na | reported | extracted | - | - | - | 5.913 | 5.913 | - |
-| stability_outer | stability.pm_outer_deg | 45 deg or more | extracted | 75.48 (tt) | 75.44 (tt) | -0.0351 | 73.45 (ff) | 73.48 (ff) | +0.0296 |
-| stability_inner | stability.pm_inner_deg | 45 deg or more | extracted | 68.45 (tt) | 68.89 (tt) | +0.441 | 63.59 (ff) | 64.23 (ff) | +0.639 |
-| startup_enable | startup.enable_us | 10 us or less | extracted | 2.141 (tt) | 2.444 (tt) | +0.303 | 2.987 (ss) | 3.146 (ss) | +0.159 |
-| startup_ramp | startup.ramp_us | 10 us or less | extracted | 0 (tt) | 0 (tt) | +0 | 1.153 (ss) | 1.194 (ss) | +0.0411 |
-| model_wakeup | model.wakeup_error_pct | -15 to 15 % | model against extracted | -0.4993 (tt) | 4.226 (tt) | +4.73 | -6.606 (ff) | -5.304 (ff) | +1.3 |
-| model_average_current | model.average_current_ua | reported | model against extracted | 1.096 | 1.097 | - | 0.9161 to 1.37 | 0.9166 to 1.374 | - |
+| function_typ | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6543 (tt) | -0.6541 (tt) | +0.0002 | -0.6543 (tt) | -0.6541 (tt) | +0.0002 |
+| function | wakeup.ready_error_pct | -2 to 2 % | extracted | -0.6543 (tt) | -0.6541 (tt) | +0.0002 | -0.7979 (ss) | -0.7991 (ss) | -0.0012 |
+| gain_error_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.02097 (tt) | -0.02016 (tt) | +0.000811 | -0.1741 (ss) | -0.1724 (ss) | +0.00173 |
+| gain_error_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -0.5301 (tt) | -0.5276 (tt) | +0.00245 | -0.6605 (ss) | -0.6565 (ss) | +0.00399 |
+| offset | offset.input_offset_mv | -1.5 to 1.5 mV | extracted | 0.7581 (tt sample 19) | 0.6399 (tt sample 2) | margin +0.118 | 0.7633 (ss sample 19) | 0.6508 (ss sample 2) | margin +0.112 |
+| swing_high | swing.out_high_v | 1.55 V or more | extracted | 1.58 (tt vdd=1.71) | 1.58 (tt vdd=1.71) | +3e-05 | 1.565 (ff vdd=1.71) | 1.566 (ff vdd=1.71) | +3e-05 |
+| swing_low | swing.out_low_v | 0.25 V or less | extracted | 0.1852 (tt vdd=1.71) | 0.1852 (tt vdd=1.71) | -2.7e-05 | 0.2198 (ff vdd=1.71) | 0.2198 (ff vdd=1.71) | -3.1e-05 |
+| cmrr | cmrr.cmrr_db | 66 dB or more | extracted | 100.3 (tt sample 17) | 99.64 (tt sample 21) | margin -0.649 | 96.44 (ss sample 10) | 98.75 (ss sample 7) | margin +2.31 |
+| wakeup | wakeup.settle_us | 40 us or less | extracted | 26.29 (tt) | 26.42 (tt) | +0.136 | 26.75 (ss) | 26.88 (ss) | +0.127 |
+| noise | noise.input_nv_per_rthz | 80 nV/rtHz or less | extracted | 56.59 (tt) | 56.62 (tt) | +0.0293 | 60.04 (ff) | 60.03 (ff) | -0.0101 |
+| supply_active | supply.active_ua | 450 uA or less | extracted | 373 (tt) | 373.6 (tt) | +0.61 | 373 (tt) | 373.6 (tt) | +0.61 |
+| supply_off | supply.off_na | 200 nA or less | extracted | - | - | - | 35.06 (ff) | 36.66 (ff) | +1.59 |
+| sequencer_leakage | supply.sequencer_leak_na | reported | extracted | - | - | - | 6.633 | 6.659 | - |
+| stability_outer | stability.pm_outer_deg | 45 deg or more | extracted | 74.59 (tt) | 74.26 (tt) | -0.329 | 72.53 (ff) | 72.24 (ff) | -0.287 |
+| stability_inner | stability.pm_inner_deg | 45 deg or more | extracted | 66.95 (tt) | 67.3 (tt) | +0.351 | 62.13 (ff) | 62.58 (ff) | +0.456 |
+| startup_enable | startup.enable_us | 10 us or less | extracted | 0.2286 (tt) | 1.381 (tt) | +1.15 | 2.685 (ss) | 1.773 (ss) | -0.912 |
+| startup_ramp | startup.ramp_us | 10 us or less | extracted | 0 (tt) | 0 (tt) | +0 | 0 (tt) | 0 (tt) | +0 |
+| model_wakeup | model.wakeup_error_pct | -15 to 15 % | model against extracted | -13.44 (tt) | -11.4 (tt) | +2.04 | -30.38 (ff) | -25.35 (ff) | +5.03 |
+| model_average_current | model.average_current_ua | reported | model against extracted | 1.118 | 1.119 | - | 0.9332 to 1.393 | 0.9284 to 1.398 | - |
 | sequencer_bench | sequencer.failures | 0 or less | RTL with the model, gates | 0 (tt) | 0 (tt) | +0 | 0 (tt) | 0 (tt) | +0 |
 | sequencer_reset | sequencer.reset_unknowns | 0 or less | RTL with the model, gates | 0 (tt) | 0 (tt) | +0 | 0 (tt) | 0 (tt) | +0 |
 | flow_setup | flow.setup_slack_ns | 0 ns or more | routed sequencer | 797.1 (tt) | 797.1 (tt) | +0 | 797.1 (tt) | 797.1 (tt) | +0 |
-| flow_hold | flow.hold_slack_ns | 0 ns or more | routed sequencer | 0.1928 (tt) | 0.1928 (tt) | +0 | 0.1928 (tt) | 0.1928 (tt) | +0 |
+| flow_hold | flow.hold_slack_ns | 0 ns or more | routed sequencer | 0.1923 (tt) | 0.1923 (tt) | +0 | 0.1923 (tt) | 0.1923 (tt) | +0 |
 | flow_drc | flow.drc_violations | 0 or less | routed sequencer | 0 (tt) | 0 (tt) | +0 | 0 (tt) | 0 (tt) | +0 |
-| drift | drift.offset_drift_uv_per_c | -5 to 5 uV/C | extracted | 0.04806 (tt sample 18) | -0.05538 (tt sample 8) | margin -0.00732 | 0.04806 (tt sample 18) | -0.05538 (tt sample 8) | margin -0.00732 |
-| wakeup_g10 | wakeup_g10.settle_us | 20 us or less | extracted | 6.991 (tt) | 7.013 (tt) | +0.0225 | 7.058 (ss) | 7.084 (ss) | +0.0254 |
-| ready_settled | ready.worst_margin_us | 0 us or more | extracted | 0.5123 (tt ready_case=4) | 0.4898 (tt ready_case=4) | -0.0225 | 0.4452 (ss ready_case=4) | 0.4196 (ss ready_case=4) | -0.0257 |
-| ready_settled_g100 | wakeup.ready_margin_us | 0 us or more | extracted | 2.236 (tt) | 2.127 (tt) | -0.109 | 1.779 (ss) | 1.607 (ss) | -0.172 |
-| ready_settled_g10 | wakeup_g10.ready_margin_us | 0 us or more | extracted | 0.5123 (tt) | 0.4898 (tt) | -0.0225 | 0.4453 (ss) | 0.42 (ss) | -0.0254 |
-| ready_settled_g10_hot | wakeup_g10.ready_margin_us | 0 us or more | extracted | - | - | - | 0.3875 (ss temp=85) | 0.3575 (ss temp=85) | -0.03 |
-| noise_sample | noise.sample_uv | reported | extracted | 10.67 | 10.43 | - | 9.386 to 12.37 | 9.205 to 12.06 | - |
-| noise_lf | noise.lf_uv | reported | extracted | 5.131 | 5.032 | - | 4.57 to 5.883 | 4.498 to 5.752 | - |
-| gain_ratiometric_g10 | gain.error_ratio_g10_pct | -1 to 1 % | extracted | -0.4113 (tt sample 23) | -0.3508 (tt sample 11) | margin +0.0605 | -0.822 (ss sample 23) | -0.721 (ss sample 11) | margin +0.101 |
-| gain_ratiometric_g100 | gain.error_ratio_g100_pct | -2 to 2 % | extracted | -1.071 (tt sample 23) | -1.07 (tt sample 3) | margin +0.00091 | -1.441 (ss sample 23) | -1.33 (ss sample 3) | margin +0.112 |
-| gain_mismatch_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.4113 (tt sample 23) | -0.3508 (tt sample 11) | margin +0.0605 | -0.4113 (tt sample 23) | -0.3508 (tt sample 11) | margin +0.0605 |
-| gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -1.071 (tt sample 23) | -1.07 (tt sample 3) | margin +0.00091 | -1.071 (tt sample 23) | -1.07 (tt sample 3) | margin +0.00091 |
-| stability | follower.pm_deg | 45 deg or more | op-amp alone | 62.6 (tt) | 63.33 (tt) | +0.729 | 57.21 (ff) | 58.18 (ff) | +0.973 |
+| drift | drift.offset_drift_uv_per_c | -5 to 5 uV/C | extracted | -0.04949 (tt sample 28) | -0.07602 (tt sample 2) | margin -0.0265 | -0.04949 (tt sample 28) | -0.07602 (tt sample 2) | margin -0.0265 |
+| wakeup_g10 | wakeup_g10.settle_us | 20 us or less | extracted | 6.986 (tt) | 7.008 (tt) | +0.0216 | 7.053 (ss) | 7.081 (ss) | +0.028 |
+| ready_settled | ready.worst_margin_us | 0 us or more | extracted | 0.5166 (tt ready_case=4) | 0.495 (tt ready_case=4) | -0.0216 | 0.4503 (ss ready_case=4) | 0.4223 (ss ready_case=4) | -0.028 |
+| ready_settled_g100 | wakeup.ready_margin_us | 0 us or more | extracted | 2.218 (tt) | 2.082 (tt) | -0.136 | 1.752 (ss) | 1.625 (ss) | -0.127 |
+| ready_settled_g10 | wakeup_g10.ready_margin_us | 0 us or more | extracted | 0.5166 (tt) | 0.495 (tt) | -0.0216 | 0.4502 (ss) | 0.4223 (ss) | -0.028 |
+| ready_settled_g10_hot | wakeup_g10.ready_margin_us | 0 us or more | extracted | - | - | - | 0.3918 (ss temp=85) | 0.3625 (ss temp=85) | -0.0293 |
+| noise_sample | noise.sample_uv | reported | extracted | 10.67 | 10.43 | - | 9.393 to 12.38 | 9.219 to 12.06 | - |
+| noise_lf | noise.lf_uv | reported | extracted | 5.131 | 5.034 | - | 4.573 to 5.885 | 4.504 to 5.755 | - |
+| noise_lf_chopped | noise.lf_chopped_uv | reported | extracted | 4.63 | 4.522 | - | 4.059 to 5.393 | 3.979 to 5.251 | - |
+| gain_ratiometric_g10 | gain.error_ratio_g10_pct | -1 to 1 % | extracted | -0.3364 (tt sample 9) | -0.4328 (tt sample 23) | margin -0.0963 | -0.7425 (ss sample 9) | -0.8492 (ss sample 23) | margin -0.107 |
+| gain_ratiometric_g100 | gain.error_ratio_g100_pct | -2 to 2 % | extracted | -1.255 (tt sample 20) | -1.005 (tt sample 23) | margin +0.25 | -1.551 (ss sample 20) | -1.379 (ss sample 23) | margin +0.172 |
+| gain_mismatch_g10 | gain.error_g10_pct | -1 to 1 % | extracted | -0.3364 (tt sample 9) | -0.4328 (tt sample 23) | margin -0.0963 | -0.3364 (tt sample 9) | -0.4328 (tt sample 23) | margin -0.0963 |
+| gain_mismatch_g100 | gain.error_g100_pct | -2 to 2 % | extracted | -1.255 (tt sample 20) | -1.005 (tt sample 23) | margin +0.25 | -1.255 (tt sample 20) | -1.005 (tt sample 23) | margin +0.25 |
+| offset_chop1 | offset.input_offset_chop1_mv | -1.5 to 1.5 mV | extracted | -0.7626 (tt sample 19) | -0.6332 (tt sample 2) | margin +0.129 | -0.7698 (ss sample 19) | -0.6435 (ss sample 2) | margin +0.126 |
+| offset_chopped | offset.chopped_uv | -50 to 50 uV | extracted | 9.636 (tt sample 10) | 6.178 (tt sample 19) | margin +3.46 | 12.07 (ss sample 10) | 7.508 (ss sample 19) | margin +4.56 |
+| gain_error_g10_chop1 | gain.error_g10_pct | -1 to 1 % | extracted | -0.02097 (tt chop=1) | -0.02016 (tt chop=1) | +0.000811 | -0.1741 (ss chop=1) | -0.1724 (ss chop=1) | +0.00173 |
+| gain_error_g100_chop1 | gain.error_g100_pct | -2 to 2 % | extracted | -0.5301 (tt chop=1) | -0.5276 (tt chop=1) | +0.00245 | -0.6605 (ss chop=1) | -0.6565 (ss chop=1) | +0.00399 |
+| wakeup_chop1 | wakeup.settle_us | 40 us or less | extracted | - | - | - | 26.75 (ss chop=1) | 26.88 (ss chop=1) | +0.13 |
+| ready_settled_g100_chop1 | wakeup.ready_margin_us | 0 us or more | extracted | - | - | - | 1.752 (ss chop=1) | 1.622 (ss chop=1) | -0.13 |
+| function_chop1 | wakeup.ready_error_pct | -2 to 2 % | extracted | - | - | - | -0.7979 (ss chop=1) | -0.7993 (ss chop=1) | -0.0014 |
+| stability | follower.pm_deg | 45 deg or more | op-amp alone | 61.86 (tt) | 62.63 (tt) | +0.775 | 56.54 (ff) | 57.5 (ff) | +0.958 |
 | divider | divider.error_g100_pct | -2 to 2 % | gain network alone | -0.5944 (tt sample 21) | -0.7548 (tt sample 20) | margin -0.16 | -0.5944 (tt sample 21) | -0.7548 (tt sample 20) | margin -0.16 |
 | hold | hold.error_pct | -1 to 1 % | hold alone | -0.06022 (tt) | -0.05954 (tt) | +0.000685 | -0.2212 (ss) | -0.2171 (ss) | +0.00412 |
-| startup | startup.enable_us | 10 us or less | extracted | 2.141 (tt) | 2.444 (tt) | +0.303 | 2.987 (ss) | 3.146 (ss) | +0.159 |
+| startup | startup.enable_us | 10 us or less | extracted | 0.2286 (tt) | 1.381 (tt) | +1.15 | 2.685 (ss) | 1.773 (ss) | -0.912 |
 <!-- results table: end -->
 
 ### 2.1 The drawn blocks
@@ -80,7 +88,7 @@ Every leaf block is drawn by a short klayout.db script of its own in `scripts/la
 
 | Cell | Size | Area | Wiring capacitance | Layout |
 |------|------|------|--------------------|--------|
-| wb_mdoa (two in the channel) | 183.1 um by 116.0 um | 21,232 um2 | 3,478 fF | four input devices in one quad of isolated p-wells in a deep n-well (pair 1 top left and bottom right, pair 2 top right and bottom left), the mirror interdigitated ABBA five times, the cascode islands A B B A, four MIM capacitors and the zero resistor |
+| wb_mdoa (two in the channel) | 220.3 um by 116.0 um | 25,539 um2 | 4,340 fF | four input devices in one quad of isolated p-wells in a deep n-well (pair 1 top left and bottom right, pair 2 top right and bottom left), the mirror interdigitated ABBA five times, the cascode islands A B B A, four MIM capacitors and the zero resistor; left of the input array the sixteen CH1 switches in eight wells, one p-well and one n-well for each gate net and tied to it, in a quad that mirrors pair 1's switches onto pair 2's; CH2 beside the pair drains and CH3 at the left end of the mirror row, A B C D D C B A |
 | wb_feedback | 107.0 um by 126.3 um | 13,515 um2 | 327 fF | the 50 units in five rows of ten between dummies, unit 1 at the centre with VCM on its own contact, units 2 to 10 around it with offsets that sum to zero in both axes, and the range gates in rings of their own beside the array |
 | wb_hold | 33.4 um by 21.7 um | 724 um2 | 200 fF | the series NMOS in an isolated p-well in a deep n-well and the series PMOS in an n-well of its own, each with the two body ties that the netlist puts in its well, the rail ties in the substrate and in an n-well on AVDD, and the pull gate beside OUT |
 | wb_bias | 49.5 um by 68.0 um | 3,365 um2 | 348 fF | seven l=60 resistor units side by side (RREF in the middle, RA0 to RA3 around it, a dummy at each end), the beta multiplier's NMOS fingers interdigitated with dummies, the PMOS mirror with each device once in each of two rows, and the switches and start-up branch from the generators |
@@ -99,27 +107,27 @@ The locked row of each block alone is given below at each corner, schematic besi
 
 | Figure | Limit | Corner | Schematic | Extracted | Change |
 |--------|-------|--------|-----------|-----------|--------|
-| follower.pm_deg (row stability) | 45 deg or more | tt | 62.60 | 63.33 | +0.73 |
-| | | ss | 66.28 | 66.94 | +0.66 |
-| | | ff | 57.21 | 58.18 | +0.97 |
-| follower.ugf_mhz | reported | tt | 4.63 | 4.46 | -0.17 |
-| | | ss | 4.07 | 3.93 | -0.14 |
-| | | ff | 5.26 | 5.04 | -0.22 |
+| follower.pm_deg (row stability) | 45 deg or more | tt | 61.86 | 62.63 | +0.77 |
+| | | ss | 65.22 | 66.04 | +0.82 |
+| | | ff | 56.54 | 57.50 | +0.96 |
+| follower.ugf_mhz | reported | tt | 4.49 | 4.30 | -0.19 |
+| | | ss | 3.92 | 3.76 | -0.16 |
+| | | ff | 5.12 | 4.89 | -0.23 |
 | divider.error_g100_pct, worst of 30 samples (rows divider and divider_extremes) | -2 to 2 % | tt | -0.594 | -0.755 | -0.161 |
 | | | ss | -0.597 | -0.757 | -0.160 |
 | | | ff | -0.592 | -0.754 | -0.162 |
 | hold.error_pct (row hold) | -1 to 1 % | tt | -0.0602 | -0.0595 | +0.0007 |
 | | | ss | -0.2212 | -0.2171 | +0.0041 |
 | | | ff | -0.0348 | -0.0345 | +0.0003 |
-| startup.enable_us (row startup) | 10 us or less | tt | 2.141 | 2.444 | +0.303 |
-| | | ss | 2.987 | 3.146 | +0.159 |
-| | | ff | 1.670 | 1.665 | -0.005 |
+| startup.enable_us (row startup) | 10 us or less | tt | 0.229 | 1.381 | +1.152 |
+| | | ss | 2.685 | 1.773 | -0.912 |
+| | | ff | 0.197 | 0.158 | -0.039 |
 
-The follower is biased by the reference's schematic and loaded as XA is in the channel (`benches/follower.sp`). The wiring capacitance lowers its unity-gain frequency by about 4 % and, with it, raises the phase margin slightly; at ss the follower's 3.93 MHz is under the 4 MHz that the plan set as a design target (see the design notes, section 3). The divider's mismatch samples are drawn apart in the two netlists, so its change is that of two different worst samples; without mismatch the capacitance-only extraction leaves the DC ratio as it is. The hold's extracted gate is drawn in 10 um fingers, which move its slope by under 0.01 %. The reference's start-up is loaded by the drawn op-amps in its own configuration, so its schematic run (`--schematic`) turns the op-amps to their schematic as well, and about 0.3 us of the change at tt comes from the op-amps' wiring.
+The follower is biased by the reference's schematic and loaded as XA is in the channel (`benches/follower.sp`). The wiring capacitance lowers its unity-gain frequency by about 4 % and, with it, raises the phase margin slightly; at ss the follower's 3.76 MHz is under the 4 MHz that the plan set as a design target (see the design notes, section 3). Against the op-amp before the choppers (3.93 MHz and 66.94 deg at ss, extracted), the switches cost about 4 % of the unity-gain frequency and under 1 deg of margin. The divider's mismatch samples are drawn apart in the two netlists, so its change is that of two different worst samples; without mismatch the capacitance-only extraction leaves the DC ratio as it is. The hold's extracted gate is drawn in 10 um fingers, which move its slope by under 0.01 %. The reference's start-up is loaded by the drawn op-amps in its own configuration, so its schematic run (`--schematic`) turns the op-amps to their schematic as well. With the choppers the start-up moved from 2.44, 3.15 and 1.67 us at tt, ss and ff on the extracted op-amp before them, and the schematic and extracted figures now differ by up to 1.15 us. The loads' followers now rest near 0.9 V in power-down through the junctions of the input chopper's wells (design notes, section 1.11); the waveform of the reference current in these runs was not examined.
 
 ### 2.2 Resistance of the wiring
 
-Capacitance-only extraction is what signoff simulates. `make gain-rc` runs the gain bench with wb_mdoa and wb_feedback extracted with wire resistance as well (the hold and the reference extracted with capacitance only); its figures stand beside the capacitance-only ones below.
+Capacitance-only extraction is what signoff simulates. The figures of this section were made on the op-amp before the choppers were drawn, and `make gain-rc` was not run again on the op-amp with its switches. `make gain-rc` runs the gain bench with wb_mdoa and wb_feedback extracted with wire resistance as well (the hold and the reference extracted with capacitance only); its figures stand beside the capacitance-only ones below.
 
 | Figure (nominal, no samples) | Corner | C only | R and C | Change |
 |------------------------------|--------|--------|---------|--------|
@@ -138,7 +146,7 @@ The C-only figures are the nominal gain runs of `signoff run signoff/wetbridge.t
 
 ### 2.3 Crossings of the ranges
 
-The benches of each block were run once at seven crossings of process, supply, temperature and passives (`make crossings`, outside CI), on the four extracted blocks and the final counts; the table is in `doc/crossings.rst`, written by `scripts/crossings_table.py`. Every row holds at every crossing but one: the active current is 458.2 uA at ff, 85 C and 1.71 V, over the 450 uA that the specification sets at tt alone, and is listed there. The slowest wake-up is 27.44 us (gain 100, ff at 85 C and 1.89 V with high passives), the smallest READY margin 0.355 us (gain 10, the same crossing), the follower's smallest phase margin 55.3 deg (ss at -20 C with low passives), the divider's worst sample -0.764 % and the hold's worst slope -0.217 %. The sequencer's counts were checked again against these times by the formula in the RTL and did not change (design notes, section 3).
+The benches of each block were run once at seven crossings of process, supply, temperature and passives (`make crossings`, outside CI), on the four extracted blocks and the final counts, with the op-amp as drawn before the choppers; the table is in `doc/crossings.rst`, written by `scripts/crossings_table.py`. The crossings were not run again with the choppers; the rows of the op-amp with its switches at the CI corners are in the results table above and in `doc/chopped_rows.md`. Every row holds at every crossing but one: the active current is 458.2 uA at ff, 85 C and 1.71 V, over the 450 uA that the specification sets at tt alone, and is listed there. The slowest wake-up is 27.44 us (gain 100, ff at 85 C and 1.89 V with high passives), the smallest READY margin 0.355 us (gain 10, the same crossing), the follower's smallest phase margin 55.3 deg (ss at -20 C with low passives), the divider's worst sample -0.764 % and the hold's worst slope -0.217 %. The sequencer's counts were checked again against these times by the formula in the RTL and did not change (design notes, section 3).
 
 ## 3 Pins
 
@@ -250,7 +258,7 @@ The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layouts `buil
 
 The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the four layouts from source and calls `make test`. On a fresh clone of commit 09ecae2 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 1204 s (20.1 minutes), of which `make test` took 1200 s. The four block configurations took under a minute each, and the rows of `signoff run signoff/wetbridge.toml` took 1094 s and its three faults 39 s. The longest runs were the `ready` bench's case 4 at ss (330 s), the `supply` bench at ff and tt (318 s and 315 s) and the `model` bench at ss, tt and ff (292, 272 and 267 s, each running seven ngspice decks, three at a time, and the model). Run times are read from the times of each run's deck and log in that clone's `build/signoff/wetbridge/spec`. The stock flow of the sequencer ran once inside the `flow` bench. A second `.ci/run`, on a fresh clone of commit 365ffed (which changes only the README and the pending list), passed in 1425 s with the same 529 values; the channel's rows took 1281 s there, and the cause of the longer time was not examined. With the op-amp alone drawn, the same job took 838 s; it now also draws and signs off three more blocks, and every bench of the channel simulates them extracted.
 
-`signoff run` ends SIGNOFF PASS on all five configurations. `signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml` each pass DRC in KLayout and Magic, LVS in netgen, extraction and the block's own row at tt, ss and ff, and the op-amp's planted layout fault is caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF PASS: every row is met at each of its corners with all four blocks extracted, the model agrees with the transistors within -5.3 to +4.3 % at tt, ss and ff, the sequencer's testbench counts no failure in 1332 checks, the reset test finds no unknown output, and the routed sequencer has 797.1 ns of setup slack, 0.19 ns of hold slack and no router violation. `signoff/pending` is empty.
+`signoff run` ends SIGNOFF PASS on the four block configurations: `signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml` each pass DRC in KLayout and Magic, LVS in netgen, extraction and the block's own row at tt, ss and ff, and the op-amp's planted layout fault is caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF OPEN, which is not a sign-off: every row but one is met at each of its corners with all four blocks extracted, the rows at CHOP = 1 among them, and the model's wake-up misses the 15 % of the specification at ff (-25.35 %, and -11.40 % at tt and +3.29 % at ss). That row was met before the choppers were drawn (-5.3 to +4.3 %); it stands in `signoff/pending` with its best figure and three recorded attempts (design notes, sections 1.11 and 2). The sequencer's testbench counts no failure in 1447 checks, the reset test finds no unknown output, and the routed sequencer has 797.1 ns of setup slack, 0.19 ns of hold slack and no router violation. `signoff/pending` holds three rows: the model's wake-up, the CI time, and the macro, which is not built yet.
 
 The planted faults of `signoff/wetbridge.toml` are listed in the following table, each with the row that catches it.
 
@@ -259,5 +267,6 @@ The planted faults of `signoff/wetbridge.toml` are listed in the following table
 | gain10_tap_one_unit_high | the gain-10 range gates take the string one unit above tap T10, in the string's netlist and layout script alike | gain_error_g10 |
 | nmos_taps_swapped | the NMOS row of the range gates takes the two taps the wrong way round, in the string's netlist and layout script alike, so both taps reach FB in either range | gain_error_g100 |
 | connect_on_pull_count | CONNECT is compared against the PULL count, so the pull gate and the series gate switch on one edge | sequencer_bench |
+| mirror_never_exchanged | the two cross switches of CH3 take their sources from the wrong cascode line, in the op-amp's netlist and layout script alike, so each mirror drain keeps its own cascode at both levels of CHOP and the mirror's mismatch keeps one sign in both bursts | offset_chopped (689.5 uV at ss, 69 of the 90 samples outside 50 uV) |
 
-Both circuit faults patch the string's netlist and its layout script together, and their build (`make layout`) redraws the string, so the channel simulates the faulty string as extracted and LVS still matches. The second fault moves parameters of the model: in a patched copy, the gain errors that the `model` bench reads from its operating points at tt went from -0.02 % to +686 % at gain 10 and from -0.54 % to -56.6 % at gain 100 (`signoff sim signoff/wetbridge.toml model --corner tt`, outside CI), and the bench then stopped, because the transistors' gain-10 wake-up never settled. CI catches the fault by the gain row alone, whose bench is an operating point.
+The three circuit faults patch a netlist and its layout script together, and their build (`make layout`) redraws the block, so the channel simulates the faulty block as extracted and LVS still matches. The second fault moves parameters of the model: in a patched copy, the gain errors that the `model` bench reads from its operating points at tt went from -0.02 % to +686 % at gain 10 and from -0.54 % to -56.6 % at gain 100 (`signoff sim signoff/wetbridge.toml model --corner tt`, outside CI), and the bench then stopped, because the transistors' gain-10 wake-up never settled. CI catches the fault by the gain row alone, whose bench is an operating point.

@@ -75,6 +75,12 @@ VCM sets the rest value of OUT. It must be driven at 0.9 V from a source of 50 O
 
 OUT may be sampled from the rising edge of READY until EN falls or GAIN changes. In every benched case READY rises after OUT has entered its 0.1 % band, with a margin of 0.355 us or more over the corners and the crossings of the ranges (section 5.3). These figures hold for the specified load of 5 pF parallel 100 kOhm to 0.9 V. The charge drawn by a sampling capacitor beyond that load is not covered and must be allowed for by the host.
 
+### 4.7 CHOP and the chopped mode
+
+CHOP sets the polarity of the input stages of both op-amps for the next burst. The sequencer's latch follows CHOP while EN is low and holds it from the rising edge of EN, so CHOP must be settled before EN rises, and a change of CHOP while EN is high moves nothing until the next burst (`sequencer` row: the testbench changes CHOP four times in each burst and fails on any move of an output). At either level the signal keeps its sign, and every row of the specification holds with CHOP at 0 and at 1 (section 5.7).
+
+A host that wants the chopped mode alternates CHOP from one burst to the next and averages each pair of samples, OUT(CHOP = 0) and OUT(CHOP = 1). Each op-amp's random error changes sign with CHOP, so the average removes the random offset of the input stages, its drift, and their 1/f noise in the band of 0.1 to 10 Hz. It leaves the broadband noise that each sample holds (section 5.6) and the errors of the devices that the choppers do not exchange: the cascodes, the second stage and the switches. A host that does not chop ties CHOP to either level.
+
 ## 5 Electrical characteristics
 
 ### 5.1 Conditions and sources
@@ -87,34 +93,37 @@ The characteristics are listed in the following table. Minimum and maximum are o
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source, view |
 |-----------|------------|-----|-----|-----|------|--------------|
-| Gain error, gain 10 | DC, +-5 mV | -0.172 | -0.021 | +0.022 | % | `gain`, extracted |
-| Gain error, gain 100 | DC, +-5 mV | -0.659 | -0.535 | -0.473 | % | `gain`, extracted |
-| Gain error, gain 10, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -0.721 | | +0.416 | % | `gain`, extracted |
-| Gain error, gain 100, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -1.330 | | +0.094 | % | `gain`, extracted |
-| Input offset, untrimmed | gain 100, 30 samples a corner | -0.309 | | +0.773 | mV | `offset`, extracted |
-| Offset drift | -20 to 85 C, 30 samples at tt | -0.055 | | +0.020 | uV/C | `drift`, extracted |
-| CMRR at 1 kHz | gain 10, 30 samples a corner | 95.2 | | 130.9 | dB | `cmrr`, extracted |
+| Gain error, gain 10 | DC, +-5 mV, CHOP = 0 or 1 | -0.172 | -0.020 | +0.024 | % | `gain`, extracted |
+| Gain error, gain 100 | DC, +-5 mV, CHOP = 0 or 1 | -0.657 | -0.528 | -0.448 | % | `gain`, extracted |
+| Gain error, gain 10, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -0.849 | | +0.409 | % | `gain`, extracted |
+| Gain error, gain 100, ratiometric bridge | bridge common mode AVDD/2, 30 samples a corner | -1.379 | | +0.159 | % | `gain`, extracted |
+| Input offset, untrimmed | gain 100, CHOP = 0, 30 samples a corner | -0.600 | | +0.651 | mV | `offset`, extracted |
+| Input offset, untrimmed | gain 100, CHOP = 1, the same samples | -0.644 | | +0.610 | mV | `offset`, extracted |
+| Input offset, average of CHOP = 0 and 1 | gain 100, the same samples | -5.7 | | +7.5 | uV | `offset`, extracted |
+| Offset drift | -20 to 85 C, 30 samples at tt | -0.076 | | +0.046 | uV/C | `drift`, extracted |
+| CMRR at 1 kHz | gain 10, 30 samples a corner | 98.8 | | 121.1 | dB | `cmrr`, extracted |
 | Input noise at 1 kHz | gain 100, .noise | 54.0 | 56.6 | 60.0 | nV/rtHz | `noise`, extracted |
-| Noise of one sample | gain 100, 0.1 Hz to 100 MHz, input-referred, estimate from .noise | 9.21 | 10.43 | 12.06 | uV rms | `noise`, extracted |
+| Noise of one sample | gain 100, 0.1 Hz to 100 MHz, input-referred, estimate from .noise | 9.22 | 10.43 | 12.06 | uV rms | `noise`, extracted |
 | Noise from 0.1 to 10 Hz at 100 bursts a second | folded share included, estimate from .noise | 4.50 | 5.03 | 5.75 | uV rms | `noise`, extracted |
 | Output swing, high | gain 100, full scale and worst offset, AVDD 1.71 V, incremental gain 98 or more | 1.566 | 1.580 | 1.590 | V | `swing`, extracted |
 | Output swing, low | the same | 0.165 | 0.185 | 0.220 | V | `swing`, extracted |
-| Wake-up, gain 100 | EN to OUT within 0.1 %, +5 mV | 25.84 | 26.38 | 26.90 | us | `wakeup`, extracted |
-| Wake-up, gain 10 | EN to OUT within 0.1 %, +5 mV | 6.94 | 7.01 | 7.08 | us | `wakeup_g10`, extracted |
-| Wake-up, gain 100, crossings | the same, seven crossings | | | 27.44 | us | crossings, extracted |
-| OUT error when READY rises | gain 100, +5 mV, against VCM + 100 vd | -0.801 | -0.662 | -0.593 | % | `wakeup`, extracted |
-| READY margin after settling | both gains, -5 and +5 mV, range changes, supply ramp | 0.420 | | | us | `ready`, `wakeup`, `wakeup_g10`, extracted |
-| READY margin, hot | gain 10, ss at 85 C and 1.71 V | 0.358 | | | us | `wakeup_g10`, extracted |
-| READY margin, crossings | gain 10, seven crossings | 0.355 | | | us | crossings, extracted |
-| Reference start-up | EN to the reference current within 5 % | 1.66 | 2.44 | 3.15 | us | `startup`, extracted |
-| Outer loop phase margin | both ranges, pin held and released | 73.5 | 75.4 | 77.1 | deg | `stability`, extracted |
-| Inner loop phase margin | XB as a follower | 64.2 | 68.9 | 71.7 | deg | `stability`, extracted |
+| Wake-up, gain 100 | EN to OUT within 0.1 %, +5 mV | 25.86 | 26.42 | 26.88 | us | `wakeup`, extracted |
+| Wake-up, gain 100, CHOP = 1 | the same, ss | | | 26.88 | us | `wakeup`, extracted |
+| Wake-up, gain 10 | EN to OUT within 0.1 %, +5 mV | 6.93 | 7.01 | 7.08 | us | `wakeup_g10`, extracted |
+| Wake-up, gain 100, crossings | the same, seven crossings, op-amp without choppers | | | 27.44 | us | crossings, extracted |
+| OUT error when READY rises | gain 100, +5 mV, against VCM + 100 vd | -0.799 | -0.654 | -0.572 | % | `wakeup`, extracted |
+| READY margin after settling | both gains, -5 and +5 mV, range changes, supply ramp, and gain 100 at ss with CHOP = 1 | 0.422 | | | us | `ready`, `wakeup`, `wakeup_g10`, extracted |
+| READY margin, hot | gain 10, ss at 85 C and 1.71 V | 0.363 | | | us | `wakeup_g10`, extracted |
+| READY margin, crossings | gain 10, seven crossings, op-amp without choppers | 0.355 | | | us | crossings, extracted |
+| Reference start-up | EN to the reference current within 5 % | 0.16 | 1.38 | 1.77 | us | `startup`, extracted |
+| Outer loop phase margin | both ranges, pin held and released | 72.2 | 74.3 | 75.8 | deg | `stability`, extracted |
+| Inner loop phase margin | XB as a follower | 62.6 | 67.3 | 70.0 | deg | `stability`, extracted |
 | Active AVDD current | gain 100, +5 mV | 314 | 374 | 466 | uA | tt: `supply`; ss and ff: operating points of the `model` bench, extracted |
-| Active AVDD current, crossings | seven crossings | 352.8 | | 458.2 | uA | crossings, extracted |
-| Powered-down AVDD current | EN low, ff at 85 C | | | 11.5 | nA | `supply`, extracted |
-| Sequencer DVDD current | EN low, clock stopped, ff at 85 C | | | 5.9 | nA | `supply`, gate netlist of kit cells |
-| Average AVDD current | one second of 100 Hz bursts, gain 100 | 0.92 | 1.10 | 1.37 | uA | `model`, model |
-| Model error on wake-up | worst of EN to YA and EN to OUT within 0.1 %, both gains | -5.30 | +4.23 | +4.23 | % | `model`, model against extracted |
+| Active AVDD current, crossings | seven crossings, op-amp without choppers | 352.8 | | 458.2 | uA | crossings, extracted |
+| Powered-down AVDD current | EN low, ff at 85 C | | | 36.7 | nA | `supply`, extracted |
+| Sequencer DVDD current | EN low, clock stopped, ff at 85 C | | | 6.7 | nA | `supply`, gate netlist of kit cells |
+| Average AVDD current | one second of 100 Hz bursts, gain 100 | 0.93 | 1.12 | 1.40 | uA | `model`, model |
+| Model error on wake-up | worst of EN to YA and EN to OUT within 0.1 %, both gains | -25.35 | -11.40 | +3.29 | % | `model`, model against extracted; misses the 15 % of the specification at ff (section 7) |
 
 The specification sets the active current at tt only (450 uA or less). At ff the active current is 466 uA, and among the crossings it reaches 458.2 uA at ff, 85 C and 1.71 V (design review L3). These figures are stated here and are not bound by a row of the specification.
 
@@ -138,9 +147,11 @@ The wake-up times of the transistor channel (four blocks extracted) and of the m
 
 | Corner | YA, gain 100 | OUT, gain 100 | YA, gain 10 | OUT, gain 10 | Model error, worst |
 |--------|--------------|---------------|-------------|--------------|--------------------|
-| tt | 14.77 us (model 15.40) | 26.38 us (model 26.51) | 3.58 us (model 3.48) | 7.01 us (model 6.98) | +4.23 % |
-| ss | 18.20 us (model 18.58) | 26.90 us (model 27.17) | 4.34 us (model 4.48) | 7.08 us (model 7.05) | +3.26 % |
-| ff | 12.40 us (model 12.27) | 25.84 us (model 25.82) | 3.23 us (model 3.06) | 6.94 us (model 6.89) | -5.30 % |
+| tt | 14.80 us (model 15.11) | 26.42 us (model 26.53) | 3.83 us (model 3.40) | 7.01 us (model 6.98) | -11.40 % |
+| ss | 17.84 us (model 18.10) | 26.88 us (model 27.19) | 4.23 us (model 4.37) | 7.08 us (model 7.05) | +3.29 % |
+| ff | 12.52 us (model 12.48) | 25.86 us (model 25.84) | 3.39 us (model 2.53) | 6.93 us (model 6.89) | -25.35 % |
+
+The model misses the 15 % of the specification at ff, on YA at gain 10. The transistors' YA carries a slow tail of the bias settling after EN, which the junctions of the input chopper's wells excite (design notes, sections 1.11 and 2); the model has no such settling. OUT, the pin that the host samples, agrees within 1.2 % at every corner.
 
 ### 5.5 Average current against burst rate
 
@@ -148,13 +159,13 @@ Each burst holds EN high until one clock after READY, 29.5 us at gain 100, and t
 
 | Burst rate | Average AVDD current |
 |------------|----------------------|
-| 10 Hz      | 0.115 uA |
-| 30 Hz      | 0.337 uA |
-| 100 Hz     | 1.096 uA |
-| 300 Hz     | 3.314 uA |
-| 1 kHz      | 10.91 uA |
+| 10 Hz      | 0.137 uA |
+| 30 Hz      | 0.358 uA |
+| 100 Hz     | 1.118 uA |
+| 300 Hz     | 3.335 uA |
+| 1 kHz      | 10.93 uA |
 
-The model takes its powered-down current from a transient of the channel, averaged from 16 to 24 us after EN falls from a held burst, as the `supply` bench measures it: 6.19 nA at tt (`model` bench, four blocks extracted). At 100 Hz the powered-down share is about 0.6 % of the average, and at 10 Hz about 5 %.
+The model takes its powered-down current from a transient of the channel, averaged from 16 to 24 us after EN falls from a held burst, as the `supply` bench measures it: 29.0 nA at tt (`model` bench, four blocks extracted). At 100 Hz the powered-down share is about 2.6 % of the average, and at 10 Hz about 21 %.
 
 ### 5.6 Noise of a sample
 
@@ -162,14 +173,36 @@ OUT is sampled once a burst, so each sample holds the noise of the whole loop ba
 
 | Figure | tt | ss | ff | Unit |
 |--------|----|----|----|------|
-| Noise of one sample, 0.1 Hz to 100 MHz (sample_uv) | 10.43 | 9.21 | 12.06 | uV rms |
+| Noise of one sample, 0.1 Hz to 100 MHz (sample_uv) | 10.43 | 9.22 | 12.06 | uV rms |
 | 0.1 to 10 Hz of samples at 100 bursts a second (lf_uv) | 5.03 | 4.50 | 5.75 | uV rms |
 | of which the spectrum inside the band | 2.33 | 2.23 | 2.48 | uV rms |
-| of which folded in from the images of the band | 4.46 | 3.91 | 5.19 | uV rms |
+| of which folded in from the images of the band | 4.46 | 3.92 | 5.19 | uV rms |
+| 0.1 to 10 Hz of averages of two bursts with CHOP alternating (lf_chopped_uv, section 5.7) | 4.52 | 3.98 | 5.25 | uV rms |
 
 One sample at tt holds 10.43 uV rms at the input, about 1.04 mV rms at OUT, which is twice the 0.1 % band of a full-scale step. Most of it lies between 10 kHz and 1 MHz. Sampling at 100 Hz folds every image of the 0.1 to 10 Hz band, at multiples of 100 Hz, into the band, so the folded share is larger than the in-band part of the spectrum. The two add in quadrature to lf_uv.
 
 Averaging changes the two figures in different ways. What follows is reasoned from the sampled spectrum and was not simulated. Averaging N successive bursts divides the broadband noise of each averaged value by the square root of N, but it leaves lf_uv nearly unchanged, because the folded share is white across the band and the average filters only above 50/N Hz. Averaging N samples within one burst divides the folded share by up to the square root of N, as far as the samples are uncorrelated. Because the broadband noise reaches down to about 10 kHz, the samples must stand tens of microseconds apart for this, which lengthens each burst and raises the average current in proportion. The in-band part of the spectrum, mostly 1/f noise of the input devices, is reduced by neither kind of averaging.
+
+### 5.7 Chopped mode
+
+The offset rows were run at both levels of CHOP from two operating points of one run, so that both levels hold the same mismatch draw, and their mean is what a host gets by averaging two bursts. The figures of `signoff run signoff/wetbridge.toml` (four blocks extracted, gain 100, 30 samples a corner) are listed in the following table.
+
+| Corner | Offset, CHOP = 0 | Offset, CHOP = 1 | Average of the two | Sigma of the average |
+|--------|------------------|------------------|--------------------|----------------------|
+| tt | -0.598 to +0.640 mV | -0.633 to +0.606 mV | -4.6 to +6.2 uV | 2.6 uV |
+| ss | -0.600 to +0.651 mV | -0.644 to +0.610 mV | -5.7 to +7.5 uV | 3.2 uV |
+| ff | -0.599 to +0.642 mV | -0.636 to +0.605 mV | -4.3 to +5.5 uV | 2.3 uV |
+
+The average stays within the project row's 50 uV at every corner and within the 10 uV that the plan budgets for the errors that the choppers do not exchange (design notes, section 4). The 30 samples were read from each sample's log in `build/signoff/wetbridge/spec/offset`. Without mismatch, both gain rows give the same figures at CHOP = 1 as at CHOP = 0 to four digits (-0.020 % and -0.528 % at tt, -0.172 % and -0.657 % at ss, +0.024 % and -0.448 % at ff), and at ss, the slowest corner, the wake-up at gain 100 with CHOP = 1 settles at 26.88 us with a READY margin of 1.622 us and an error at READY of -0.799 %. Every other row at CHOP = 1 was run by `make chop-rows`, outside CI, and is listed in `doc/chopped_rows.md`.
+
+The noise that a host sees from 0.1 to 10 Hz is compared below, from the same `noise` runs as section 5.6 (estimates from .noise). In the chopped mode each averaged value holds two bursts 10 ms apart; the first-stage devices of both op-amps, which the choppers exchange, are weighted by sin²(pi f T) and every other source by cos²(pi f T), with T = 10 ms, and the images of the band at multiples of 50 Hz are folded in.
+
+| Figure | tt | ss | ff | Unit |
+|--------|----|----|----|------|
+| Samples at 100 bursts a second, unchopped (lf_uv) | 5.03 | 4.50 | 5.75 | uV rms |
+| Averages of two bursts with CHOP alternating (lf_chopped_uv) | 4.52 | 3.98 | 5.25 | uV rms |
+
+Chopping removes the in-band 1/f share of the input stages (2.33 uV at tt), but each sample still holds its broadband noise, most of it from 10 kHz to 1 MHz, and sampling folds about 4.5 uV of it into the band at tt whether CHOP alternates or not. Averaging more samples, not chopping, is what reduces that share (section 5.6).
 
 ## 6 Curves
 
@@ -195,7 +228,7 @@ The drawn blocks are listed in the following table, with their sizes from the bu
 
 | Cell | Size | Area |
 |------|------|------|
-| wb_mdoa (two in the channel) | 183.1 um by 116.0 um | 21,232 um2 |
+| wb_mdoa (two in the channel) | 220.3 um by 116.0 um | 25,539 um2 |
 | wb_feedback | 107.0 um by 126.3 um | 13,515 um2 |
 | wb_hold | 33.4 um by 21.7 um | 724 um2 |
 | wb_bias | 49.5 um by 68.0 um | 3,365 um2 |
@@ -212,4 +245,4 @@ The layouts of the op-amp, the string, the hold and the reference, as their scri
 
 ## 7 Sign-off status
 
-`signoff run` ends SIGNOFF PASS on all five configurations on the sources of this commit: the channel (`signoff/wetbridge.toml`) and each drawn block alone (`signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml`), each block with zero DRC errors in KLayout and Magic and an LVS match. Every binding row of the specification is met at each of its corners on the four extracted blocks, the model agrees with the transistors within the 15 % that the specification sets, and the sequencer's testbench, reset test and stock flow rows are met. The four planted faults (two in circuits, one in the layout, one in the logic) are each caught.
+`signoff run` ends SIGNOFF PASS on the four drawn blocks alone (`signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml`), each with zero DRC errors in KLayout and Magic and an LVS match, on the sources of this commit. The channel (`signoff/wetbridge.toml`) ends SIGNOFF OPEN, which is not a sign-off. Every binding row of the specification but one is met at each of its corners on the four extracted blocks, the rows at CHOP = 1 among them, and the sequencer's testbench, reset test and stock flow rows are met. The model's wake-up misses the 15 % that the specification sets at ff (-25.35 %, section 5.4); that row was met before the choppers were drawn and stands in the pending list with three recorded attempts. The five planted faults (three in circuits, one in the layout, one in the logic) are each caught.
