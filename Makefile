@@ -222,15 +222,24 @@ gain-rc: layout
 CHOP_BENCHES := gain swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready model
 CHOP_RUNS    := build/signoff/chop_rows
 
-.PHONY: chop-rows chopper-switch
+.PHONY: chop-rows chop-rows-table chopper-switch
 
+# A missed row is recorded as well: the table is written whatever the run's
+# status, and the target then exits with that status.
 chop-rows: sequencer layout
-	$(SIGNOFF) sim $(CONFIG) $(CHOP_BENCHES) --at chop=1 --out $(CHOP_RUNS)
-	test -s $(CHOP_RUNS)/spec/table.md
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(CHOP_BENCHES) --at chop=1 --out $(CHOP_RUNS) || status=1; \
+	$(MAKE) chop-rows-table || status=1; \
+	exit $$status
+
+chop-rows-table:
+	test -s $(CHOP_RUNS)/spec/table.md || { echo "chop-rows-table: no $(CHOP_RUNS)/spec/table.md; run make chop-rows"; exit 1; }
 	{ echo "# Rows of the channel with CHOP = 1"; echo; \
 	  echo "Written by \`make chop-rows\` from \`$(CHOP_RUNS)/spec/table.md\`, the table of"; \
 	  echo "\`signoff sim $(CONFIG) $(CHOP_BENCHES) --at chop=1\`; do not edit it by hand."; \
-	  echo "The runs simulate the four extracted blocks. Each row is given at its own corners and samples."; echo; \
+	  echo "The runs simulate the four extracted blocks. Each row is given at its own corners and samples,"; \
+	  echo "and a row that the run missed is listed with the status missed. signoff says \"on the schematic\""; \
+	  echo "for a row of a whole-IP transient because the top level is not drawn; its four blocks are extracted."; echo; \
 	  cat $(CHOP_RUNS)/spec/table.md; } > doc/chopped_rows.md
 
 # on-resistance of one CH1 gate at ss over the input common-mode range

@@ -380,7 +380,13 @@ Each attempt at a missed row is listed with the run that measured it.
   slews to within 11 mV of its final value 3 us after EN and settles at
   8.28 us, while the model (13.20 us) and the channel as drawn (14.80 us)
   are still about 360 mV short 3 us after EN and settle with the outer
-  loop's time constant of about 1.7 us. None of the three is met, the
+  loop's time constant of about 1.7 us. In copies of the model bench's
+  gain-100 deck at tt with the schematic op-amp in the extracted channel,
+  YA settled at 14.30 us with the op-amp before the choppers, 14.42 us with
+  CH1 as ideal 1 Ohm switches and CH2 and CH3 as drawn, 12.11 us with the
+  low-threshold CH1 and ideal CH2 and CH3, and 9.00 us with the low-threshold
+  CH1 and CH2 and CH3 as drawn, so the early finish follows the low-threshold
+  CH1, and CH2 and CH3 add to it. None of the three is met, the
   drawn op-amp keeps attempt 1, and the row stands in ``signoff/pending``
   with its best figure, -25.35 % at ff.
 

@@ -12,7 +12,7 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 # the lowest CMRR at 1 kHz of the 30 samples at tt of the cmrr row, extracted
-CMRR_SAMPLE  = 20
+CMRR_SAMPLE  = 21
 DRAWN        = ("wb_mdoa", "wb_feedback", "wb_hold", "wb_bias")
 SWING_SLOPE  = 98         # V/V, the swing bench's incremental gain at gain 100
 NOISE_LIMIT  = 80e-9      # V/rtHz at 1 kHz

@@ -192,7 +192,7 @@ Other targets serve the design and are not part of CI.
 | `make sequencer-bench` | The self-checking testbench of the sequencer around the model and the reset test, printing failures and reset_unknowns |
 | `make flow`         | The sequencer through the stock OpenROAD flow into `build/flow` (section 4.2) |
 | `make model-bursts` | Average AVDD current of the model, with its tt parameters, at burst rates from 10 Hz to 1 kHz, and the offset that a host gets by averaging bursts of alternate CHOP |
-| `make chop-rows`    | The channel's benches that CI runs only at CHOP = 0 (swing, CMRR, noise, stability, drift, both wake-ups, supply, start-up, ready and the model), run at CHOP = 1 on the four extracted blocks, with their table written to `doc/chopped_rows.md` |
+| `make chop-rows`    | The channel's benches that CI runs only at CHOP = 0 (swing, CMRR, noise, stability, drift, both wake-ups, supply, start-up, ready and the model), run at CHOP = 1 on the four extracted blocks, with their table written to `doc/chopped_rows.md` (missed rows too, and `make chop-rows-table` writes it again from the last run) |
 | `make chopper-switch` | On-resistance of one CH1 gate at ss, 1.71 V and -20 C over inputs of 0.8 to 1.0 V (`sweeps/chopper_switch.sp`) |
 | `make datasheet`    | Runs the curves of `sweeps/datasheet.toml` at tt and writes the PNG files of `doc/` |
 

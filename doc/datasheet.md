@@ -77,7 +77,7 @@ OUT may be sampled from the rising edge of READY until EN falls or GAIN changes.
 
 ### 4.7 CHOP and the chopped mode
 
-CHOP sets the polarity of the input stages of both op-amps for the next burst. The sequencer's latch follows CHOP while EN is low and holds it from the rising edge of EN, so CHOP must be settled before EN rises, and a change of CHOP while EN is high moves nothing until the next burst (`sequencer` row: the testbench changes CHOP four times in each burst and fails on any move of an output). At either level the signal keeps its sign, and every row of the specification holds with CHOP at 0 and at 1 (section 5.7).
+CHOP sets the polarity of the input stages of both op-amps for the next burst. The sequencer's latch follows CHOP while EN is low and holds it from the rising edge of EN, so CHOP must be settled before EN rises, and a change of CHOP while EN is high moves nothing until the next burst (`sequencer` row: the testbench changes CHOP four times in each burst and fails on any move of an output). At either level the signal keeps its sign, and each row of the specification gives the same verdict with CHOP at 0 and at 1 (section 5.7): all are met but the model's wake-up, which misses at ff at both levels.
 
 A host that wants the chopped mode alternates CHOP from one burst to the next and averages each pair of samples, OUT(CHOP = 0) and OUT(CHOP = 1). Each op-amp's random error changes sign with CHOP, so the average removes the random offset of the input stages, its drift, and their 1/f noise in the band of 0.1 to 10 Hz. It leaves the broadband noise that each sample holds (section 5.6) and the errors of the devices that the choppers do not exchange: the cascodes, the second stage and the switches. A host that does not chop ties CHOP to either level.
 
@@ -193,7 +193,7 @@ The offset rows were run at both levels of CHOP from two operating points of one
 | ss | -0.600 to +0.651 mV | -0.644 to +0.610 mV | -5.7 to +7.5 uV | 3.2 uV |
 | ff | -0.599 to +0.642 mV | -0.636 to +0.605 mV | -4.3 to +5.5 uV | 2.3 uV |
 
-The average stays within the project row's 50 uV at every corner and within the 10 uV that the plan budgets for the errors that the choppers do not exchange (design notes, section 4). The 30 samples were read from each sample's log in `build/signoff/wetbridge/spec/offset`. Without mismatch, both gain rows give the same figures at CHOP = 1 as at CHOP = 0 to four digits (-0.020 % and -0.528 % at tt, -0.172 % and -0.657 % at ss, +0.024 % and -0.448 % at ff), and at ss, the slowest corner, the wake-up at gain 100 with CHOP = 1 settles at 26.88 us with a READY margin of 1.622 us and an error at READY of -0.799 %. Every other row at CHOP = 1 was run by `make chop-rows`, outside CI, and is listed in `doc/chopped_rows.md`.
+The average stays within the project row's 50 uV at every corner and within the 10 uV that the plan budgets for the errors that the choppers do not exchange (design notes, section 4). The 30 samples were read from each sample's log in `build/signoff/wetbridge/spec/offset`. Without mismatch, both gain rows give the same figures at CHOP = 1 as at CHOP = 0 to four digits (-0.020 % and -0.528 % at tt, -0.172 % and -0.657 % at ss, +0.024 % and -0.448 % at ff), and at ss, the slowest corner, the wake-up at gain 100 with CHOP = 1 settles at 26.88 us with a READY margin of 1.622 us and an error at READY of -0.799 %. Every other row at CHOP = 1 was run by `make chop-rows`, outside CI, on the same sources, and is listed in `doc/chopped_rows.md`: each is met but the model's wake-up, -25.35 % at ff as at CHOP = 0, and each figure without mismatch is within 0.8 % of its CHOP = 0 figure (most within 0.3 %) or, for the mismatch rows, within the spread of the samples (CMRR 97.0 dB worst at ss against 98.8 dB, drift +0.065 uV/C against -0.076 uV/C).
 
 The noise that a host sees from 0.1 to 10 Hz is compared below, from the same `noise` runs as section 5.6 (estimates from .noise). In the chopped mode each averaged value holds two bursts 10 ms apart; the first-stage devices of both op-amps, which the choppers exchange, are weighted by sin²(pi f T) and every other source by cos²(pi f T), with T = 10 ms, and the images of the band at multiples of 50 Hz are folded in.
 
@@ -220,7 +220,7 @@ The input-referred noise density at gain 100 is shown below.
 
 ![Input noise](datasheet_noise.png)
 
-The CMRR at gain 10 against frequency is shown below, for mismatch sample 20, the sample with the lowest CMRR at 1 kHz among the 30 tt samples of the `cmrr` row.
+The CMRR at gain 10 against frequency is shown below, for mismatch sample 21, the sample with the lowest CMRR at 1 kHz among the 30 tt samples of the `cmrr` row.
 
 ![CMRR](datasheet_cmrr.png)
 
