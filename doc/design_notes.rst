@@ -312,8 +312,9 @@ combined models, or from ``signoff sim`` on the named bench.
   bench of the channel simulates both op-amps extracted, so the channel's
   rows took 1971 s in the same run (1094 s in the CI run before the
   choppers), and the DC sweep of the ``swing`` bench alone 576 to 640 s a
-  corner. CI no longer fits the 30 minutes that it is aimed at; the time
-  stands in ``signoff/pending``.
+  corner. ``.ci/run`` on a fresh clone of commit cd45bd6 took 2196 s, over
+  the 30 minutes that CI is aimed at; the time stands in
+  ``signoff/pending``.
 - Two figures of the extracted channel moved with the choppers although
   their rows hold. The reference's start-up on two op-amp loads
   (``startup``) fell from 2.44, 3.15 and 1.67 us to 1.38, 1.77 and 0.16 us

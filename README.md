@@ -24,7 +24,7 @@ With vd = INP - INN and beta = 0.2 or 0.02, OUT - VCM = (2 vd ± (E_A - E_B)) / 
 
 The datasheet, `doc/datasheet.md`, states the characteristics over the specification's ranges with its curves. Every figure below was made by ngspice 45 on the kit's models, or by Icarus and OpenROAD where the view says so. Two runs on the circuits, benches and sequencer netlist of this commit fill the table:
 
-- extracted: `signoff run` of `signoff/wetbridge.toml` and of the four block configurations (the CI job; the table takes this column from the CI run of section 6, whose channel values equal those of a run of the same sources in the work tree), where both op-amps, the string, the hold and the reference are simulated as Magic extracts them (capacitance only) from `build/layout/CELL.gds`, and the top levels and the kit cells of the sequencer are their SPICE netlists. signoff labels the channel's figures "schematic" or "configured" in its own table because the top level is not drawn.
+- extracted: `signoff run` of `signoff/wetbridge.toml` and of the four block configurations (the CI job; the table takes this column from a run of the same circuits in the work tree, whose 721 channel values equal those of the CI run of section 6), where both op-amps, the string, the hold and the reference are simulated as Magic extracts them (capacitance only) from `build/layout/CELL.gds`, and the top levels and the kit cells of the sequencer are their SPICE netlists. signoff labels the channel's figures "schematic" or "configured" in its own table because the top level is not drawn.
 - schematic: `signoff sim signoff/wetbridge.toml gain offset swing cmrr noise stability drift wakeup wakeup_g10 supply startup ready model sequencer flow --schematic --out build/signoff/schematic`, the same benches with every block from `spice/`, and `signoff sim signoff/CELL.toml BENCH --schematic --out build/signoff/schematic_CELL` for each drawn block.
 
 Each row runs at its own corners: tt (1.8 V, 25 C), ss (1.71 V, -20 C, high R and C) and ff (1.89 V, 85 C, low R and C) unless the specification names fewer; the mismatch rows without a corner list (drift, the two gain-mismatch rows and the locked divider row) run at tt alone. The view is what the extracted run's figure comes from: the four extracted blocks in the channel, one block alone in its own configuration (`follower`, `divider`, `hold`, and `startup` of the reference's row), the real-number model against the extracted channel (`model`), the sequencer's RTL with the model and its gate netlist in Icarus (`sequencer`), or the sequencer routed by the stock flow (`flow`); the last two are the same in both runs. The worst corner is the value with the least margin to the limit, with the corner (and sample or setting) that gave it; a row with no limit shows its range. The change is extracted minus schematic; mismatch samples are drawn apart in the two netlists, so where a worst value is a sample the change is that of its margin to the limit (positive where the extracted netlist has more margin). The table is written by `scripts/results_table.py` (`make results-table`) from the runs' `spec/values.csv`; do not edit it by hand.
@@ -256,7 +256,7 @@ The sequencer netlist `build/sequencer/wb_sequencer.spice` and the layouts `buil
 
 ## 6 Status
 
-The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the four layouts from source and calls `make test`. On a fresh clone of commit 09ecae2 with an empty HOME on this machine's 8 cores, `.ci/run` passed in 1204 s (20.1 minutes), of which `make test` took 1200 s. The four block configurations took under a minute each, and the rows of `signoff run signoff/wetbridge.toml` took 1094 s and its three faults 39 s. The longest runs were the `ready` bench's case 4 at ss (330 s), the `supply` bench at ff and tt (318 s and 315 s) and the `model` bench at ss, tt and ff (292, 272 and 267 s, each running seven ngspice decks, three at a time, and the model). Run times are read from the times of each run's deck and log in that clone's `build/signoff/wetbridge/spec`. The stock flow of the sequencer ran once inside the `flow` bench. A second `.ci/run`, on a fresh clone of commit 365ffed (which changes only the README and the pending list), passed in 1425 s with the same 529 values; the channel's rows took 1281 s there, and the cause of the longer time was not examined. With the op-amp alone drawn, the same job took 838 s; it now also draws and signs off three more blocks, and every bench of the channel simulates them extracted.
+The CI job is `.ci/run`, which installs what it uses, checks the tools, builds the sequencer and the four layouts from source and calls `make test`. On a fresh clone of commit cd45bd6 with an empty HOME on this machine's 8 cores, `.ci/run` passed (exit 0) in 2196 s (36.6 minutes), over the 30 minutes that CI is aimed at; `make test` took 2193 s. The four block configurations took about a minute together, the rows of `signoff run signoff/wetbridge.toml` took 1748 s and its four faults 352 s. The longest runs were the `swing` bench's DC sweep at ss, ff and tt (534, 534 and 478 s), the `supply` bench at tt and ff (456 and 431 s), the `model` bench at tt and ss (377 and 350 s, each running seven ngspice decks, three at a time, and the model) and the `ready` bench's cases 4 and 3 at ss (350 and 344 s). Run times are read from the times of each run's deck and log in that clone's `build/signoff/wetbridge/spec`. Its 721 values of the channel equal those of the run of the same circuits in the work tree from which the results table was written. The stock flow of the sequencer ran once inside the `flow` bench. Before the choppers the same job passed in 1204 s and 1425 s (commits 09ecae2 and 365ffed); the chopper switches are 104 of the 226 extracted devices of each op-amp, and every channel bench simulates both op-amps extracted (design notes, section 1.11). The CI time stands in `signoff/pending`.
 
 `signoff run` ends SIGNOFF PASS on the four block configurations: `signoff/wb_mdoa.toml`, `signoff/wb_feedback.toml`, `signoff/wb_hold.toml` and `signoff/wb_bias.toml` each pass DRC in KLayout and Magic, LVS in netgen, extraction and the block's own row at tt, ss and ff, and the op-amp's planted layout fault is caught. `signoff run signoff/wetbridge.toml` ends SIGNOFF OPEN, which is not a sign-off: every row but one is met at each of its corners with all four blocks extracted, the rows at CHOP = 1 among them, and the model's wake-up misses the 15 % of the specification at ff (-25.35 %, and -11.40 % at tt and +3.29 % at ss). That row was met before the choppers were drawn (-5.3 to +4.3 %); it stands in `signoff/pending` with its best figure and three recorded attempts (design notes, sections 1.11 and 2). The sequencer's testbench counts no failure in 1447 checks, the reset test finds no unknown output, and the routed sequencer has 797.1 ns of setup slack, 0.19 ns of hold slack and no router violation. `signoff/pending` holds three rows: the model's wake-up, the CI time, and the macro, which is not built yet.
 
