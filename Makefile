@@ -166,7 +166,7 @@ LAYOUT_CELLS   := wb_mdoa wb_feedback wb_hold wb_bias
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 
 # Magic draws each cell's kit devices with the kit's generators
-$(LAYOUT_BUILD)/%_devices.gds: scripts/layout/%_devices.tcl
+$(LAYOUT_BUILD)/%_devices.gds: scripts/layout/%_devices.tcl scripts/layout/switch_device.tcl
 	mkdir -p $(LAYOUT_BUILD)
 	cd $(LAYOUT_BUILD) && LAYOUT_DEVICES=$*_devices.gds $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) \
 	    $(CURDIR)/$< > $*_devices.log 2>&1

@@ -117,18 +117,11 @@ def images(spectrum, band, rate):
     low, high = band
     if not 0 < low < high <= rate / 2:
         raise DataError(f"the band {low:g} to {high:g} Hz must lie inside half the rate of {rate:g} Hz")
-    top = spectrum.frequency[-1]
-    total, k = 0.0, 1
-    while k * rate - high <= top:
-        total += spectrum.power(k * rate - high, min(k * rate - low, top))
-        if k * rate + low < top:
-            total += spectrum.power(k * rate + low, min(k * rate + high, top))
-        k += 1
-    return total
+    return sum(spectrum.power(a, b) for a, b in image_bands(band, rate, spectrum.frequency[-1], 1))
 
 
 def image_bands(band, rate, top, first, last=None):
-    """Image intervals of band at multiples first to last of rate, cut at top as images() cuts them."""
+    """Image intervals of band at multiples first to last of rate, cut at top."""
     low, high = band
     k = first
     while k * rate - high <= top and (last is None or k <= last):

@@ -9,13 +9,8 @@ if {![info exists ::env(LAYOUT_DEVICES)]} {
 
 load wb_hold_devices
 
-# Each device is drawn without a guard ring, since the layout script draws the
-# wells and their ties, and its cell is renamed so that the script finds it.
-proc device {name x generator args} {
-    box ${x}um 0 ${x}um 0
-    magic::gencell sky130::$generator $name {*}$args guard 0
-    cellname rename [instance list celldef $name] $name
-}
+# Each device is drawn by the shared proc, without a guard ring and renamed.
+source [file join [file dirname [info script]] switch_device.tcl]
 
 # Series gate in 10 um fingers. At this length the generator contacts the
 # gates above and below in turn.

@@ -17,14 +17,9 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 capacitor w 27 l 27 nx 1 ny 1
 box 60um 0 60um 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 resistor l 28 guard 0
 
-# Chopper switches, drawn without guard rings because the layout script draws
-# their wells and ties. Each cell is renamed so that the script finds it. At
-# l = 0.15 the generator contacts the gates above and below in turn.
-proc device {name x generator args} {
-    box ${x}um 0 ${x}um 0
-    magic::gencell sky130::$generator $name {*}$args guard 0
-    cellname rename [instance list celldef $name] $name
-}
+# Chopper switches, drawn by the shared proc without guard rings and renamed.
+# At l = 0.15 the generator contacts the gates above and below in turn.
+source [file join [file dirname [info script]] switch_device.tcl]
 
 device switch_input_n  100 sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 4
 device switch_input_p  110 sky130_fd_pr__pfet_01v8 w 10 l 0.15 nf 6
