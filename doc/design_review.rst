@@ -11,7 +11,7 @@ budgets. A second reading of the plan added case Q1. The first whole channel
 was then read as netlists and waveforms and run at crossings of the ranges
 (cases L1 to L5), and the plan of the drawn op-amp and the model was read for
 faults between the parts (cases P1 to P5). The landed channel was run again as
-a user would run it (cases L6 to L9), and the plan for every block drawn and
+a user would run it (cases L6 to L10), and the plan for every block drawn and
 the chopped mode was read against the landed netlists (cases P6 to P10). Each
 row gives the case that fails, its severity, the change made
 and the bench or run that covers it.
@@ -336,3 +336,9 @@ The findings and their cover are listed in the following table.
      - ``noise_lf`` and ``noise_lf_chopped`` of the same ``noise`` run, and
        the datasheet's chopped-mode section, which sets the two side by
        side.
+   * - L10
+     - A 100 us supply ramp with EN high let READY rise before OUT settled,
+       and VCM carried a wake-up pulse several times the stated 20 uA.
+     - minor
+     - Datasheet sections 2, 4.1 and 4.5 state both.
+     - None; documents only.

@@ -159,7 +159,7 @@ The pins of the top cell `wetbridge` are listed in the following table.
 | VSS   | ground    | Common ground and substrate |
 | INP   | input     | Bridge output, 0.9 V common mode, full scale +-5 mV differential |
 | INN   | input     | Bridge output |
-| VCM   | input     | 0.9 V output reference, source of at most 50 Ohm while EN is high, sinks or sources up to 20 uA, may float while EN is low |
+| VCM   | input     | 0.9 V output reference, source of at most 50 Ohm while EN is high, sinks or sources up to 20 uA once OUT has settled and a pulse several times larger in the first microseconds after EN (datasheet section 4.5), may float while EN is low |
 | OUT   | output    | VCM + G (INP - INN) into 5 pF parallel 100 kOhm to 0.9 V |
 | EN    | input     | 1 = active, 0 = powered down, asynchronous |
 | GAIN  | input     | 0 = gain 10, 1 = gain 100, asynchronous |

@@ -17,7 +17,7 @@ The pins of the top cell `wetbridge` are listed in the following table.
 | VSS   | ground    | Common ground and substrate |
 | INP   | input     | Bridge output, 0.9 V common mode, full scale +-5 mV differential |
 | INN   | input     | Bridge output |
-| VCM   | input     | 0.9 V output reference, source of 50 Ohm or less while EN is high, sinks or sources up to 20 uA, may float while EN is low |
+| VCM   | input     | 0.9 V output reference, source of 50 Ohm or less while EN is high, sinks or sources up to 20 uA once OUT has settled and a pulse several times larger in the first microseconds after EN (section 4.5), may float while EN is low |
 | OUT   | output    | VCM + G (INP - INN) into 5 pF parallel 100 kOhm to 0.9 V |
 | EN    | input     | 1 = active, 0 = powered down, asynchronous |
 | GAIN  | input     | 0 = gain 10, 1 = gain 100, asynchronous |
@@ -43,7 +43,7 @@ The signal path and the controls are drawn below. With vd = INP - INN and beta =
 
 ### 4.1 Supplies and power-up
 
-AVDD and DVDD are one 1.71 to 1.89 V rail, brought out on two pins so that the sequencer's current can be measured apart from the analog current, and must rise together. EN may already be high while the supply ramps. The sequencer is held in reset until the reference asserts its internal BIASOK, so it cannot count or raise READY before the bias is up. A 10 us ramp of both supplies with EN high is covered at gain 100 (`ready` bench, case 5).
+AVDD and DVDD are one 1.71 to 1.89 V rail, brought out on two pins so that the sequencer's current can be measured apart from the analog current, and must rise together. EN may already be high while the supplies ramp only when both rise from 0 V to their final value in 10 us or less, the ramp that the `ready` bench covers at gain 100 and tt, ss and ff (case 5). The sequencer is held in reset until the reference asserts its internal BIASOK, and its fixed count of clock cycles starts there, but BIASOK asserts well below 1.71 V. With a slower ramp the count can end before the op-amps have settled on the final rail, so READY can rise before OUT has settled, as a 100 us ramp with EN high does. When the supplies rise more slowly than in 10 us, EN must therefore rise only after AVDD is within 1.71 to 1.89 V.
 
 ### 4.2 EN and the wake-up sequence
 
@@ -69,7 +69,7 @@ GAIN is synchronised by two flip-flops on CLK. It may be set before EN rises, an
 
 ### 4.5 VCM
 
-VCM sets the rest value of OUT. It must be driven at 0.9 V from a source of 50 Ohm or less while EN is high, and it sinks or sources up to 20 uA. The wake-up figures assume that VCM is already at 0.9 V when EN rises. While EN is low VCM may float, and OUT floats with it through the pull gate.
+VCM sets the rest value of OUT. It must be driven at 0.9 V from a source of 50 Ohm or less while EN is high. Once OUT has settled, VCM sinks or sources up to 20 uA. In the first microseconds after EN, as the op-amps turn on, it carries a pulse several times larger through the junctions of the input chopper's wells, which are tied to the gate nets, so a source that limits its current at 20 uA lets VCM dip then. The wake-up figures assume that VCM is already at 0.9 V when EN rises. While EN is low VCM may float, and OUT floats with it through the pull gate.
 
 ### 4.6 Sampling OUT
 
